@@ -1,0 +1,25 @@
+* pqc_top as the microcontroller sees it
+* the including deck drives vdd_source, en_drive and trim0_drive to trim4_drive
+
+* supply through its source resistance
+rsupply vdd_source vdd 1
+rground vss 0 0.01
+
+* bench bias current through the pin
+vbias_supply bias_supply 0 1.2
+ibias bias_supply ibias_pin 1u
+rbias_pin ibias_pin ibias 1k
+cbias_pin ibias vss 0.5p
+
+* digital pins driven through their source resistance
+ren en_drive en 1k
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+
+xdut vdd vss ibias en trim0 trim1 trim2 trim3 trim4 clk_out pqc_top
+
+* microcontroller clock input
+cload clk_out vss 100f

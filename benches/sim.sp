@@ -1,0 +1,26 @@
+pipquietclock locked loop from enable at code 15
+.include $ROOT/spice/pqc_top.spice
+.include $ROOT/benches/loop_fixture.spice
+
+vsupply vdd_source 0 {vdd}
+ven en_drive 0 pwl(0 0 0.2u 0 0.201u {vdd})
+
+* code 15 (01111)
+vtrim0 trim0_drive 0 {vdd}
+vtrim1 trim1_drive 0 {vdd}
+vtrim2 trim2_drive 0 {vdd}
+vtrim3 trim3_drive 0 {vdd}
+vtrim4 trim4_drive 0 0
+
+.tran 0.1n 18.2u
+
+.control
+set num_threads=1
+save v(clk_out) i(vsupply)
+run
+meas tran supply_current avg i(vsupply) from=16.2u to=18.2u
+let idd_ua = -supply_current * 1e6
+echo "idd_ua = $&idd_ua"
+wrdata clk_out.txt v(clk_out)
+.endc
+.end

@@ -1,0 +1,163 @@
+"""Clock measurements on ngspice waveforms.
+
+Every function raises MeasurementError on input it can't judge, so that a
+bench never prints a figure made from a broken or empty waveform.
+"""
+import math
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Read a two-column ngspice wrdata file into (time, value) lists."""
+    times, values = [], []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasurementError(f"no waveform file {path}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise MeasurementError(f"{path}:{number}: expected two columns, got {len(words)}")
+            try:
+                time, value = float(words[0]), float(words[1])
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: not a number") from error
+            times.append(time)
+            values.append(value)
+    check_waveform(times, values)
+    return times, values
+
+
+def check_waveform(times, values):
+    if len(times) != len(values):
+        raise MeasurementError("time and value differ in length")
+    if len(times) < 3:
+        raise MeasurementError("waveform has fewer than three points")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasurementError("waveform holds a value that is not finite")
+    for earlier, later in zip(times, times[1:]):
+        if not later >= earlier:
+            raise MeasurementError("time does not increase")
+
+
+def crossings(times, values, level, rising=True):
+    """Interpolated times at which the waveform crosses level in one direction."""
+    check_waveform(times, values)
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def edges_between(edges, start, stop):
+    return [edge for edge in edges if start <= edge <= stop]
+
+
+def mean_frequency(rising, start, stop):
+    """Frequency over whole periods whose rising edges lie in [start, stop]."""
+    inside = edges_between(rising, start, stop)
+    if len(inside) < 3:
+        raise MeasurementError(f"fewer than three rising edges between {start:g} and {stop:g} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def periods(rising, start, stop):
+    inside = edges_between(rising, start, stop)
+    if len(inside) < 3:
+        raise MeasurementError(f"fewer than three rising edges between {start:g} and {stop:g} s")
+    return [later - earlier for earlier, later in zip(inside, inside[1:])]
+
+
+def frequency_track(rising, group=2):
+    """Frequency averaged over group periods, placed at the end of each group.
+
+    The detector samples every second ring period, so a group of two is one
+    detector cycle and leaves its sawtooth out of the track.
+    """
+    if group < 1:
+        raise MeasurementError("group must be one period or more")
+    if len(rising) < group + 1:
+        raise MeasurementError("too few rising edges for a frequency track")
+    return [(rising[index], group / (rising[index] - rising[index - group]))
+            for index in range(group, len(rising))]
+
+
+def lock_time(track, enable, final, tolerance=0.01, stop=None):
+    """Time from enable until the tracked frequency stays within tolerance of final.
+
+    Returns None when the track is still outside the band at its last point
+    or leaves it after stop, so that an unsettled loop never reads as locked.
+    """
+    if final <= 0:
+        raise MeasurementError("final frequency must be positive")
+    points = [(time, freq) for time, freq in track if time >= enable and (stop is None or time <= stop)]
+    if not points:
+        raise MeasurementError("no tracked frequency after enable")
+    last_outside = None
+    for time, freq in points:
+        if abs(freq / final - 1) > tolerance:
+            last_outside = time
+    if last_outside is None:
+        return points[0][0] - enable
+    if last_outside >= points[-1][0]:
+        return None
+    following = [time for time, _ in points if time > last_outside]
+    return following[0] - enable
+
+
+def duty_cycle(times, values, level, start, stop):
+    """High time over period, in percent, averaged over whole periods in [start, stop]."""
+    rising = edges_between(crossings(times, values, level, True), start, stop)
+    falling = crossings(times, values, level, False)
+    if len(rising) < 2:
+        raise MeasurementError("fewer than two rising edges for a duty cycle")
+    shares = []
+    for first, second in zip(rising, rising[1:]):
+        inside = [edge for edge in falling if first < edge < second]
+        if len(inside) != 1:
+            raise MeasurementError("a period without exactly one falling edge")
+        shares.append((inside[0] - first) / (second - first))
+    return 100.0 * sum(shares) / len(shares)
+
+
+def period_deviation_pp(rising, start, stop):
+    """Peak-to-peak spread of single periods in [start, stop], in percent of their mean."""
+    spans = periods(rising, start, stop)
+    mean = sum(spans) / len(spans)
+    return 100.0 * (max(spans) - min(spans)) / mean
+
+
+def overshoot(track, step_time, before, after):
+    """Largest excursion past the new frequency after a step, in percent of the step."""
+    step = after - before
+    if step == 0:
+        raise MeasurementError("a step of zero has no overshoot")
+    excursions = [(freq - after) / step for time, freq in track if time > step_time]
+    if not excursions:
+        raise MeasurementError("no tracked frequency after the step")
+    return 100.0 * max(0.0, max(excursions))
+
+
+def worst_error_pct(values, target):
+    """Largest error of any value from target, in percent."""
+    if not values:
+        raise MeasurementError("no values to pick the worst from")
+    return max(100.0 * abs(value / target - 1) for value in values)
+
+
+def spread_pct(values):
+    """Maximum minus minimum over the mean, in percent."""
+    if len(values) < 2:
+        raise MeasurementError("a spread needs two values or more")
+    mean = sum(values) / len(values)
+    return 100.0 * (max(values) - min(values)) / mean

@@ -1,0 +1,131 @@
+import math
+
+import pytest
+
+from pipquietclock import measure
+
+
+def square(frequency, duty, stop, rise=0.2e-9, high=1.2, step=0.05e-9, start=0.0):
+    """Trapezoidal clock with a known frequency and duty cycle."""
+    period = 1.0 / frequency
+    times, values = [], []
+    time = start
+    while time <= stop:
+        phase = (time % period) / period * period
+        if phase < rise:
+            value = high * phase / rise
+        elif phase < duty * period:
+            value = high
+        elif phase < duty * period + rise:
+            value = high * (1 - (phase - duty * period) / rise)
+        else:
+            value = 0.0
+        times.append(time)
+        values.append(value)
+        time += step
+    return times, values
+
+
+def test_frequency_and_duty_of_a_known_clock():
+    times, values = square(16e6, 0.3, 2e-6)
+    rising = measure.crossings(times, values, 0.6)
+    assert measure.mean_frequency(rising, 0.2e-6, 1.9e-6) == pytest.approx(16e6, rel=1e-4)
+    # a swapped edge would give 70%, a factor of two 15% or 60%
+    assert measure.duty_cycle(times, values, 0.6, 0.2e-6, 1.9e-6) == pytest.approx(30.0, abs=0.2)
+
+
+def test_falling_crossings_are_not_rising_ones():
+    times, values = square(10e6, 0.25, 1e-6)
+    rising = measure.crossings(times, values, 0.6, True)
+    falling = measure.crossings(times, values, 0.6, False)
+    assert falling[0] - rising[0] == pytest.approx(0.25 / 10e6, rel=1e-2)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "clock.txt"
+    path.write_text(" 0.0 0.0\n 1e-9 1.2\n 2e-9 0.0\n")
+    times, values = measure.read_wrdata(str(path))
+    assert times == [0.0, 1e-9, 2e-9]
+    assert values == [0.0, 1.2, 0.0]
+
+
+@pytest.mark.parametrize("text", ["", "0 0\n1e-9\n2e-9 1\n", "0 0\n1e-9 x\n2e-9 1\n",
+                                  "0 0\n2e-9 1\n1e-9 0\n", "0 0\n1e-9 nan\n2e-9 1\n"])
+def test_garbled_waveform_fails(tmp_path, text):
+    path = tmp_path / "clock.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(str(path))
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+def test_flat_waveform_has_no_frequency():
+    times = [index * 1e-9 for index in range(100)]
+    values = [0.0] * 100
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_frequency(measure.crossings(times, values, 0.6), 0, 1e-6)
+
+
+def settling_edges(f_start, f_final, tau, stop, enable=0.0):
+    """Rising edges of a clock whose frequency settles exponentially from f_start."""
+    edges, time = [], enable
+    while time < stop:
+        freq = f_final + (f_start - f_final) * math.exp(-(time - enable) / tau)
+        time += 1.0 / freq
+        edges.append(time)
+    return edges
+
+
+def test_lock_time_of_an_exponential_settling():
+    # from 20% off, the band of 1% is reached at tau ln(20) = 3.0 us
+    edges = settling_edges(19.2e6, 16e6, 1e-6, 12e-6)
+    track = measure.frequency_track(edges)
+    lock = measure.lock_time(track, 0.0, 16e6, 0.01)
+    assert lock == pytest.approx(math.log(20) * 1e-6, rel=0.05)
+
+
+def test_unsettled_loop_has_no_lock_time():
+    edges = settling_edges(19.2e6, 16e6, 10e-6, 12e-6)
+    track = measure.frequency_track(edges)
+    assert measure.lock_time(track, 0.0, 16e6, 0.01) is None
+
+
+def test_period_deviation_of_a_modulated_clock():
+    # periods alternate 62 ns and 63 ns: 1 ns peak to peak on a 62.5 ns mean
+    edges, time = [], 0.0
+    for index in range(200):
+        time += 62e-9 if index % 2 else 63e-9
+        edges.append(time)
+    assert measure.period_deviation_pp(edges, 0, 1) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_overshoot_in_both_step_directions():
+    track_up = [(1e-6, 15e6), (2e-6, 16.4e6), (3e-6, 16.1e6), (4e-6, 16e6)]
+    assert measure.overshoot(track_up, 0.5e-6, 15e6, 16e6) == pytest.approx(40.0)
+    track_down = [(1e-6, 17e6), (2e-6, 15.8e6), (3e-6, 16e6)]
+    assert measure.overshoot(track_down, 0.5e-6, 17e6, 16e6) == pytest.approx(20.0)
+    monotonic = [(1e-6, 15.5e6), (2e-6, 15.9e6), (3e-6, 16e6)]
+    assert measure.overshoot(monotonic, 0.5e-6, 15e6, 16e6) == 0.0
+
+
+def test_worst_error_picks_the_largest_in_either_order():
+    assert measure.worst_error_pct([16.1e6, 15.5e6], 16e6) == pytest.approx(3.125)
+    assert measure.worst_error_pct([15.5e6, 16.1e6], 16e6) == pytest.approx(3.125)
+    assert measure.worst_error_pct([16.8e6, 15.9e6], 16e6) == pytest.approx(5.0)
+    assert measure.worst_error_pct([15.9e6, 16.8e6], 16e6) == pytest.approx(5.0)
+
+
+def test_spread_in_either_order():
+    assert measure.spread_pct([15.9e6, 16.0e6, 16.1e6]) == pytest.approx(1.25)
+    assert measure.spread_pct([16.1e6, 15.9e6, 16.0e6]) == pytest.approx(1.25)
+
+
+def test_empty_picks_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_error_pct([], 16e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.spread_pct([16e6])
