@@ -5,7 +5,7 @@ import sys
 from . import measure
 
 ENABLE = 0.2e-6
-STOP = 18.2e-6
+STOP = 12.2e-6
 FINAL_WINDOW = 2.0e-6
 
 

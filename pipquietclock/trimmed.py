@@ -18,19 +18,20 @@ SUPPLY_ENDS = (1.08, 1.2, 1.32)
 
 # timeline of the phased transient, in seconds
 ENABLE = 0.2e-6
-LOCK_END = 16.2e-6
+LOCK_END = 12.2e-6
 FINAL_WINDOW = 2.0e-6
 RIPPLE_END = LOCK_END + 5.0e-6
 RIPPLE_PERIOD = 1.0e-6
 RIPPLE_PP = 0.030
 EDGE = 1.0e-9
 RAMP = 0.5e-6
-HOLD = 6.0e-6
-MEASURE_WINDOW = 1.5e-6
-STEP_SETTLE = 10.0e-6
+HOLD = 4.5e-6
+MEASURE_WINDOW = 1.0e-6
+STEP_SETTLE = 6.0e-6
 
 # the search runs stop once the loop has settled from the replica start
-SEARCH_STOP = 14.2e-6
+SEARCH_STOP = 7.2e-6
+SEARCH_WINDOW = 1.5e-6
 
 
 class BenchError(RuntimeError):
@@ -77,7 +78,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform):
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
-        f".tran 0.1n {stop:.6g}",
+        f".tran 1n {stop:.6g}",
         ".control",
         "set num_threads=1",
         "save v(clk_out)",
@@ -120,7 +121,7 @@ def search(folder):
         run(folder, name, deck(f"pipquietclock trim search, code {code}", SEARCH_TEMP,
                                [(0, SEARCH_VDD)], [(0, code)], SEARCH_VDD, SEARCH_STOP, name + ".txt"))
         rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
-        measured[code] = measure.mean_frequency(rising, SEARCH_STOP - FINAL_WINDOW, SEARCH_STOP)
+        measured[code] = measure.mean_frequency(rising, SEARCH_STOP - SEARCH_WINDOW, SEARCH_STOP)
         print(f"search run {attempt + 1}: code {code} gives {measured[code] / 1e6:.4f} MHz "
               f"at {SEARCH_VDD} V and {SEARCH_TEMP} C")
         code = code_for_frequency(code, measured[code])
@@ -142,12 +143,14 @@ def supply_timeline(corner_vdd):
     windows = {corner_vdd: (LOCK_END - FINAL_WINDOW, LOCK_END)}
     time += RAMP
     for level in others:
-        points += [(time, points[-1][1]), (time + RAMP, level)]
+        if points[-1][0] < time:
+            points.append((time, points[-1][1]))
+        points.append((time + RAMP, level))
         time += RAMP + HOLD
         points.append((time, level))
         windows[level] = (time - MEASURE_WINDOW, time)
-    points.append((time + RAMP, corner_vdd))
     step_time = time + 2 * RAMP
+    points += [(time + RAMP, corner_vdd), (step_time, corner_vdd)]
     return points, windows, step_time
 
 

@@ -18,7 +18,6 @@ xbuf VDD VSS ck CLK_OUT pqc_buf
 * estimated wire loads between the cells
 * ck crosses the block to the detector and the buffer, the mirror outputs run to the string and the detector
 xwire_ck ck VSS cparasitic c=25f
-xwire_vctrl vctrl VSS cparasitic c=15f
 xwire_tap tap VSS cparasitic c=15f
 xwire_vc vc VSS cparasitic c=20f
 xwire_ir ir VSS cparasitic c=10f

@@ -1,0 +1,93 @@
+pqc_scdet settled detector voltage against ring clock duty
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* ring clock, 16 MHz, from a small output inverter
+.param duty=0.5 period=62.5n edge=1n
+vck cks 0 pulse(0 {vdd} 20n {edge} {edge} {duty*period-edge} {period})
+rck cks ck 3k
+
+* enable rises after the tie has set vc to vref
+ven ens 0 pwl(0 0 1u 0 {1u+edge} {vdd})
+ren ens en 1k
+
+* tap of the string at code 15
+vvref vrefs 0 0.35
+rvref vrefs vref 1k
+
+* detector current from the bias mirror
+isc 0 vc 2.8u
+
+x1 vdd vss en ck vc vref pqc_scdet
+
+* amplifier input gate
+cload vc 0 200f
+
+.control
+set num_threads=1
+let current = 2.8e-6
+let capacitor = 1e-12
+let fdiv = 8e6
+save v(vc) v(vref) v(vdd) v(x1.ph1) v(x1.ph2)
+
+foreach percent 50 40 60
+  alterparam duty = 0.0{$percent}
+  reset
+  tran 0.1n 11u 0 0.5n
+
+  * an aborted transient leaves a short plot that the measures would still read
+  let finish = time[length(time) - 1]
+  if finish < 10.9e-6
+    echo "error: transient stopped at $&finish s at $percent% duty"
+    quit 1
+  end
+
+  let vcavg = -1
+  meas tran vcavg avg v(vc) from=9u to=11u
+  if vcavg <= 0
+    echo "error: no settled detector voltage at $percent% duty"
+    quit 1
+  end
+  set vc{$percent} = "$&vcavg"
+  echo "duty $percent% gives v(vc) $&vcavg V"
+
+  if $percent = 50
+    let vcmax = 0
+    let vcmin = 0
+    let vcoff = -1
+    let vrefoff = -1
+    meas tran vcmax max v(vc) from=10u to=11u
+    meas tran vcmin min v(vc) from=10u to=11u
+    meas tran vcoff find v(vc) at=0.9u
+    meas tran vrefoff find v(vref) at=0.9u
+    let half = v(vdd)[0] / 2
+    let gap12 = 0
+    let gap21 = 0
+    meas tran gap12 trig v(x1.ph1) val=$&half fall=1 td=10u targ v(x1.ph2) val=$&half rise=1 td=10u
+    meas tran gap21 trig v(x1.ph2) val=$&half fall=1 td=10u targ v(x1.ph1) val=$&half rise=1 td=10u
+    if vcmax = 0 | vcmin = 0 | vcoff < 0 | vrefoff < 0 | gap12 = 0 | gap21 = 0
+      echo "error: a measure at 50% duty failed"
+      quit 1
+    end
+
+    * C_S is taken at its nominal 1 pF, so the figure holds the capacitor corner too
+    let vcmv = 1000 * vcavg
+    let inject = 100 * (vcavg / (current / (fdiv * capacitor)) - 1)
+    let ripple = 1000 * (vcmax - vcmin)
+    let tiemv = 1000 * (vcoff - vrefoff)
+    let gap12ns = 1e9 * gap12
+    let gap21ns = 1e9 * gap21
+    echo "vc_mv = $&vcmv"
+    echo "inject_pct = $&inject"
+    echo "ripple_mv = $&ripple"
+    echo "en_low_tie_mv = $&tiemv"
+    echo "gap12_ns = $&gap12ns"
+    echo "gap21_ns = $&gap21ns"
+  end
+end
+
+let shift = 100 * abs($vc40 - $vc60) / $vc50
+echo "duty_shift_pct = $&shift"
+.endc
+.end

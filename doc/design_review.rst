@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of pipquietclock was reviewed before any circuit existed, by hand calculation from the plan and the PDK's model files, in passes that were given only the requirements and the plan. A second review of the plan added cases R2-1 and R2-2. Each finding below has a failing case, a fix, and the test or run that covers it. Where the covering part is not built yet, the finding is listed in ``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - fatal
+     - Ripple at ss and 1.08 V. A ring starved on both sides switches near the opposite rail's threshold, so its period follows VDD with a sensitivity near 1. A 30 mV step on 1.08 V moves the period 2.8% peak to peak, and at 1 MHz the loop has a gain of about 0.05 left to remove it, against a 2% limit.
+     - The ring runs from its own rail, fed by a cascoded PMOS source, and a level restorer brings the clock to full swing.
+     - Row ``ripple`` (``trimmed.ripple_pp_pct``) at every corner, and the ``vco`` bench, which steps VDD by 30 mV with 1 ns edges at a fixed VCTRL (row ``vco_supply_sensitivity``, 0.3 or less).
+   * - DR2
+     - fatal
+     - Trim step at ff, -40 C, top codes. Gm rises 1.29 times in the cold, V_R 1.1 times at the top codes and the VCO gain up to 1.5 times, so crossover reaches the detector pole. The trim step enters after that pole and the overshoot comes out at 20 to 39% against a 20% limit.
+     - pqc_filter places R_z in series with C_I, sized so that its zero cancels the detector pole, and C_2 from VCTRL to ground.
+     - Row ``stability`` (``trimmed.overshoot_pct``) at every corner, from a four-code step at the trimmed code.
+   * - DR3
+     - serious
+     - Lock at ss_cold with VCTRL starting at ground. The amplifier slews at I0/C_I for about 4.5 us and the frequency overshoots 28%, which leaves little of the 15 us lock limit.
+     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz and the loop settles from a small error.
+     - Row ``lock_time`` (``trimmed.lock_us``) at every corner, row ``vco_start`` at every corner.
+   * - DR4
+     - serious
+     - Trim at ff. With rhigh at 0.75 of nominal, RC falls to 0.801 and needs code 31.2, so no code is left and a four-code step cannot go up.
+     - Code 15 is R_nom, with linear steps of 1.645% from 0.753 to 1.263 R_nom. The fast corners land near code 30 and the slow ones near code 4.
+     - Row ``locked_frequency`` at ff and ff_hot, with the code printed by the ``trimmed`` bench.
+   * - DR5
+     - minor
+     - Temperature at ss_cold and code 5. A fixed rhigh share over-compensates the string at low codes, and the rppd heads lower the string's own coefficient, so a 0.5% temperature budget is too small.
+     - rhigh is placed at the ground end of the string and sized from the string's simulated coefficient with its heads. The temperature budget is 0.9%.
+     - Rows ``rtrim_drift_code4``, ``rtrim_drift_code15`` and ``rtrim_drift_code30`` (``rtrim_tc`` bench), row ``temperature_stretch``.
+   * - DR6
+     - serious
+     - Power-up with EN already high. Without a reset of its own, the control logic starts unknown and can pass an unlocked clock.
+     - RST_N clears pqc_ctrl asynchronously and its release is synchronized. pqc_ctrl runs inside the loop benches through d_cosim.
+     - Row ``logic_reset``. Not built yet (listed as pending).
+   * - DR7
+     - serious
+     - A part trimmed once, at 3 sigma of amplifier offset. 1.4 mV sigma is 1.3% of V_R at 3 sigma, which no corner row sees.
+     - The offset budget is 1.0 mV sigma, and the model predicts the frequency spread from the amplifier's mismatch samples.
+     - Row ``ota_offset_sigma`` (40 fixed-seed samples). The model's spread is not built yet.
+   * - DR8
+     - minor
+     - Gm flatness at K = 3. The peak deviation is +4.2% at y = 1.12.
+     - The pair is sized for an inversion coefficient of 0.1 or less.
+     - Row ``ota_gm_flatness`` at every corner.
+   * - DR9
+     - minor
+     - Planted bias fault. A doubled I_SC mirror asks for 32 MHz, beyond the VCO's range, so the loop rails.
+     - The fault is six mirror units against five (+20%), which gives about 19.2 MHz at code 15.
+     - A ``[[fault]]`` failing ``function_typical``. Not built yet (listed as pending).
+   * - DR10
+     - serious
+     - CI time. At 5 s of CPU per simulated microsecond the ``trimmed`` bench takes about 9 minutes a corner.
+     - ``trimmed`` runs one phased transient after a search of at most four short runs. The CPU rate is measured on the first loop and recorded.
+     - CPU time of every bench in the closing note of each change, and the whole CI run within 30 minutes.
+   * - R2-1
+     - serious
+     - EN falls while CLK_OUT is high. The enable-gated ring stage pulls the clock low at once, so the gated clock carries a runt pulse. If pqc_ctrl synchronizes the fall of EN, the edges it needs never come and READY stays high.
+     - pqc_ctrl must drive the analog enable. When EN falls it clears READY, closes the gate in a low phase, and only then stops the oscillator. Its bench stops the clock through that enable.
+     - Not built yet (listed as pending under ``review_en_fall_runt``).
+   * - R2-2
+     - serious
+     - Duty cycle of the ring clock. The integrator balances the average of the detector's sawtooth, but C_S removes a charge set by V_C at the end of its phase, so the two agree only near 50% duty. One point of duty moves the frequency by about 0.1%, and the restorer's trip point moves duty with supply.
+     - pqc_scdet clocks its phases from the ring clock divided by two, which has 50% duty whatever the ring's duty. C_S and C_H are doubled (1 pF and 10 pF) to keep the loop equation, and R_z is matched to the detector pole at half the clock rate.
+     - Row ``scdet_duty_shift`` (``scdet`` bench at 40 and 60% ring duty) at every corner, and row ``supply_shift``.
