@@ -25,7 +25,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR3
      - serious
      - Lock at ss_cold with VCTRL starting at ground. The amplifier slews at I0/C_I for about 4.5 us and the frequency overshoots 28%, which leaves little of the 15 us lock limit.
-     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz and the loop settles from a small error.
+     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz. Because the tap is at 0 V while the mirrors are off, the tap rises faster than vc after enable, so a capacitor C_R of 2.5 pF on the tap slows it toward vc.
      - Row ``lock_time`` (``trimmed.lock_us``) at every corner, row ``vco_start`` at every corner.
    * - DR4
      - serious
@@ -60,8 +60,8 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR10
      - serious
      - CI time. At 5 s of CPU per simulated microsecond the ``trimmed`` bench takes about 9 minutes a corner.
-     - ``trimmed`` runs one phased transient after a search of at most four short runs. The CPU rate is measured on the first loop and recorded.
-     - CPU time of every bench in the closing note of each change, and the whole CI run within 30 minutes.
+     - ``trimmed`` runs one phased transient after a search of at most four short runs. The rate measured on the first loop was 71 s a microsecond at a 0.1 ns step and 43 s at 1 ns, so the benches were shortened (1 ns step, 12 us lock phase, 7.2 us search runs).
+     - CPU time of every bench in the closing note of each change. The CI run does not fit in 30 minutes at this rate (listed as pending under ``ci_time``).
    * - R2-1
      - serious
      - EN falls while CLK_OUT is high. The enable-gated ring stage pulls the clock low at once, so the gated clock carries a runt pulse. If pqc_ctrl synchronizes the fall of EN, the edges it needs never come and READY stays high.

@@ -29,6 +29,10 @@ HOLD = 4.5e-6
 MEASURE_WINDOW = 1.0e-6
 STEP_SETTLE = 6.0e-6
 
+# time step, and the one a run is repeated with once when the solver stalls
+STEP = 1e-9
+RETRY_STEP = 0.5e-9
+
 # the search runs stop once the loop has settled from the replica start
 SEARCH_STOP = 7.2e-6
 SEARCH_WINDOW = 1.5e-6
@@ -65,7 +69,7 @@ def trim_sources(code_points, vdd):
     return lines
 
 
-def deck(title, temp, supply, code_points, drive_vdd, stop, waveform):
+def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, step=STEP):
     root = os.getcwd()
     lines = [
         title,
@@ -78,7 +82,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform):
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
-        f".tran 1n {stop:.6g}",
+        f".tran {step:.3g} {stop:.6g}",
         ".control",
         "set num_threads=1",
         "save v(clk_out)",
@@ -90,19 +94,32 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text):
+def simulate(folder, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
     log = os.path.join(folder, name + ".log")
     result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
     with open(log) as handle:
-        for line in handle:
-            if line.lower().startswith("error"):
-                raise BenchError(f"ngspice reported an error in {name}: {line.strip()}")
+        lines = handle.readlines()
+    stalled = any("Timestep too small" in line for line in lines)
+    errors = [line.strip() for line in lines if line.lower().startswith("error")]
+    return result.returncode, stalled, errors, log
+
+
+def run(folder, name, make_deck):
+    """Run make_deck(step); the SG13G2 models can stall the solver, so a stall is run once more at a finer step."""
+    code, stalled, errors, log = simulate(folder, name, make_deck(STEP))
+    if stalled:
+        print(f"{name}: the solver stalled at a {STEP:.3g} s step, run again at {RETRY_STEP:.3g} s")
+        name += "_retry"
+        code, stalled, errors, log = simulate(folder, name, make_deck(RETRY_STEP))
+    if code != 0 or stalled:
+        raise BenchError(f"ngspice failed on {name} (exit {code}), see {log}")
+    if errors:
+        raise BenchError(f"ngspice reported an error in {name}: {errors[0]}")
+    return name
 
 
 def rising_edges(folder, waveform, vdd):
@@ -118,8 +135,9 @@ def search(folder):
         if code in measured:
             break
         name = f"search{attempt + 1}_code{code}"
-        run(folder, name, deck(f"pipquietclock trim search, code {code}", SEARCH_TEMP,
-                               [(0, SEARCH_VDD)], [(0, code)], SEARCH_VDD, SEARCH_STOP, name + ".txt"))
+        run(folder, name, lambda step, name=name, code=code: deck(
+            f"pipquietclock trim search, code {code}", SEARCH_TEMP, [(0, SEARCH_VDD)], [(0, code)],
+            SEARCH_VDD, SEARCH_STOP, name + ".txt", step))
         rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
         measured[code] = measure.mean_frequency(rising, SEARCH_STOP - SEARCH_WINDOW, SEARCH_STOP)
         print(f"search run {attempt + 1}: code {code} gives {measured[code] / 1e6:.4f} MHz "
@@ -170,8 +188,9 @@ def main():
     stepped = step_toward_centre(code)
     stop = step_time + STEP_SETTLE
     name = "phased"
-    run(folder, name, deck(f"pipquietclock trimmed loop at code {code}", corner_temp, points,
-                           [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt"))
+    run(folder, name, lambda step: deck(
+        f"pipquietclock trimmed loop at code {code}", corner_temp, points,
+        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", step))
     times, values = measure.read_wrdata(os.path.join(folder, name + ".txt"))
     rising = measure.crossings(times, values, corner_vdd / 2)
     track = measure.frequency_track(rising)

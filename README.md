@@ -1,0 +1,81 @@
+# pipquietclock
+
+pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C while the supply carries the CPU's switching noise. The frequency is locked to a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps.
+
+## Block diagram
+
+```
+IBIAS -> pqc_bias --I_R--> pqc_rtrim --tap (V_R)------------> inn -+
+           |  vpre              ^ TRIM0..TRIM4                      pqc_ota --VCTRL--> pqc_vco --ck--> pqc_buf --> CLK_OUT
+           |                                                 inp -+    pqc_filter          |
+           +----I_SC--> pqc_scdet --vc (V_C)-----------------------+                        |
+                           ^ ck / 2, non-overlapped phases <--------------------------------+
+```
+
+At balance the detector's capacitor C_S removes the charge C_S V_C once every two ring periods, so
+
+    f = 2 (I_SC / I_R) / (R_tap C_S)
+
+The bias current cancels, and the supply cancels to first order because both mirror outputs see the same change. With I_R = I_SC = 2.8 uA, R_tap = 125 kOhm at code 15 and C_S = 1 pF, f is 16 MHz.
+
+| Cell | Contents |
+|---|---|
+| pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC, sink for the amplifier bias |
+| pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, five-level transmission-gate tree |
+| pqc_scdet | divide-by-two, non-overlap generator, C_S, C_H, enable switch from vc to the tap |
+| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirror |
+| pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
+| pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer |
+| pqc_buf | tapered inverters for the 100 fF load |
+
+The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/schgen.py` from the device list beside it (`xschem/NAME.cell`, one device a line with the reason for its size), and both files are committed. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
+
+## Design values
+
+| Quantity | Value | Note |
+|---|---|---|
+| I_R, I_SC | 2.8 uA each | five units each of one PMOS array, cascoded |
+| R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient |
+| C_S, C_H | 1 pF, 10 pF | the detector runs from the ring clock divided by two, so its phases have 50% duty |
+| C_R | 2.5 pF on the tap | slows the tap toward vc after enable |
+| Amplifier | I0 = 1 uA, K = 3, Gm0 8.7 uS at tt, A0 68 dB | 3.5 uA with its bias and turnaround mirror |
+| C_I, R_z, C_2 | 10 pF, 128 kOhm, 2 pF | R_z C_I matches the detector pole at half the clock rate |
+| VCO | 8:1 replica of the bias diode, 1:2 rail mirror, about 27 uA at 16 MHz | gain 56 to 98 MHz/V over the corners |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | input | 1 uA bias current into the pin |
+| EN | input | high runs the oscillator, low stops it with CLK_OUT low and VCTRL held at its start point |
+| TRIM0 to TRIM4 | input | static trim code, TRIM4 the MSB, code 15 the centre, steps of 1.645% of R_nom |
+| CLK_OUT | output | 16 MHz clock for a 100 fF load |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off command `signoff` is a tool this project needs. It is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. xschem, ngspice and the IHP SG13G2 PDK under `PDK_ROOT` are needed as well.
+
+Run the locked loop at a corner, which prints frequency, lock time and supply current:
+
+    make sim CORNER=tt TEMP=27 VDD=1.2
+
+Run the tests:
+
+    make test
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make sim CORNER=.. TEMP=.. VDD=..` | the loop from enable at code 15 (corners tt, ss, ss_cold, ff, ff_hot; -40 to 105 C; 1.08 to 1.32 V) |
+| `make ripple CORNER=ss` | the trimmed bench at the corner, which locks and then applies a 30 mV, 1 MHz square ripple to VDD for 5 us, and prints the peak-to-peak period deviation |
+| `make ota-mc` | 40 fixed-seed mismatch runs of the amplifier |
+| `make signoff` | the whole sign-off run, as CI runs it |
+| `make layout`, `make model` | not built yet, they stop with a message |
+
+`.ci/run` builds the netlists, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
