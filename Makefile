@@ -7,6 +7,11 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.2
 CORNERS := tt ss ss_cold ff ff_hot
+temp_tt := 27
+temp_ss := 105
+temp_ss_cold := -40
+temp_ff := -40
+temp_ff_hot := 105
 
 .PHONY: all netlists schematics sim ripple ota-mc layout model test signoff clean check-args
 
@@ -42,10 +47,11 @@ sim: check-args netlists
 		--out build/sim/$(CORNER)
 
 # the trimmed bench locks at the corner, then applies the ripple burst
+# the corner's own temperature is given so that the stretch row adds no runs at other temperatures
 ripple: check-args netlists
 	@mkdir -p build/ripple
-	signoff sim $(CONFIG) trimmed --corner $(CORNER) --samples 0 --out build/ripple/$(CORNER) \
-		> build/ripple/$(CORNER).log
+	signoff sim $(CONFIG) trimmed --corner $(CORNER) --at temp=$(temp_$(CORNER)) --samples 0 \
+		--out build/ripple/$(CORNER) > build/ripple/$(CORNER).log
 	@cat build/ripple/$(CORNER).log
 	@grep -q 'ripple_pp_pct=' build/ripple/$(CORNER).log || { echo "ripple: no figure printed"; exit 1; }
 	@echo "peak-to-peak period deviation at $(CORNER): $$(grep -o 'ripple_pp_pct=[^,]*' build/ripple/$(CORNER).log | cut -d= -f2) %"

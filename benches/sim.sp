@@ -12,7 +12,7 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-.tran 1n 12.2u
+.tran 0.5n 12.2u
 
 .control
 set num_threads=1

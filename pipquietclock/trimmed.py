@@ -29,9 +29,9 @@ HOLD = 4.5e-6
 MEASURE_WINDOW = 1.0e-6
 STEP_SETTLE = 6.0e-6
 
-# time step, and the one a run is repeated with once when the solver stalls
+# time step, and the finer ones a run is repeated with when the solver stalls
 STEP = 1e-9
-RETRY_STEP = 0.5e-9
+RETRY_STEPS = (0.5e-9, 0.25e-9)
 
 # the search runs stop once the loop has settled from the replica start
 SEARCH_STOP = 7.2e-6
@@ -109,12 +109,15 @@ def simulate(folder, name, text):
 
 
 def run(folder, name, make_deck):
-    """Run make_deck(step); the SG13G2 models can stall the solver, so a stall is run once more at a finer step."""
+    """Run make_deck(step); the SG13G2 models can stall the solver, so a stall is run again at a finer step."""
     code, stalled, errors, log = simulate(folder, name, make_deck(STEP))
-    if stalled:
-        print(f"{name}: the solver stalled at a {STEP:.3g} s step, run again at {RETRY_STEP:.3g} s")
-        name += "_retry"
-        code, stalled, errors, log = simulate(folder, name, make_deck(RETRY_STEP))
+    step = STEP
+    for attempt, finer in enumerate(RETRY_STEPS, 1):
+        if not stalled:
+            break
+        print(f"{name}: the solver stalled at a {step:.3g} s step, run again at {finer:.3g} s")
+        step = finer
+        code, stalled, errors, log = simulate(folder, f"{name}_retry{attempt}", make_deck(step))
     if code != 0 or stalled:
         raise BenchError(f"ngspice failed on {name} (exit {code}), see {log}")
     if errors:

@@ -77,5 +77,5 @@ def test_a_stalled_run_is_repeated_once_at_a_finer_step(bench_env, monkeypatch, 
     simulate, calls = fake_simulator(lambda code: 16e6 / trim.resistance_share(code), stall_first=True)
     monkeypatch.setattr(trimmed, "simulate", simulate)
     assert trimmed.main() == 0
-    assert calls[:2] == ["search1_code15", "search1_code15_retry"]
+    assert calls[:2] == ["search1_code15", "search1_code15_retry1"]
     assert "run again" in capsys.readouterr().out
