@@ -78,7 +78,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, step=STEP)
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.path.join(root, 'spice', 'pqc_top.spice')}",
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
-        ".options reltol=1e-4 method=gear",
+        ".options reltol=1e-4 method=gear rshunt=1e12",
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
