@@ -30,8 +30,8 @@ MEASURE_WINDOW = 1.0e-6
 STEP_SETTLE = 6.0e-6
 
 # time step, and the finer ones a run is repeated with when the solver stalls
-STEP = 1e-9
-RETRY_STEPS = (0.5e-9, 0.25e-9)
+STEP = 0.5e-9
+RETRY_STEPS = (0.25e-9,)
 
 # the search runs stop once the loop has settled from the replica start
 SEARCH_STOP = 7.2e-6
