@@ -29,9 +29,9 @@ HOLD = 4.5e-6
 MEASURE_WINDOW = 1.0e-6
 STEP_SETTLE = 6.0e-6
 
-# time step, and the finer ones a run is repeated with when the solver stalls
-STEP = 0.5e-9
-RETRY_STEPS = (0.25e-9,)
+# time step and tolerance of each attempt; a stall is met at points that move with
+# any small change, so the retry changes both
+ATTEMPTS = ((0.5e-9, 1e-4), (0.4e-9, 2e-4))
 
 # the search runs stop once the loop has settled from the replica start
 SEARCH_STOP = 7.2e-6
@@ -69,7 +69,7 @@ def trim_sources(code_points, vdd):
     return lines
 
 
-def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, step=STEP):
+def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0]):
     root = os.getcwd()
     lines = [
         title,
@@ -78,11 +78,11 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, step=STEP)
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.path.join(root, 'spice', 'pqc_top.spice')}",
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
-        ".options reltol=1e-4 method=gear rshunt=1e12",
+        f".options reltol={attempt[1]:g} method=gear rshunt=1e12 klu",
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
-        f".tran {step:.3g} {stop:.6g}",
+        f".tran {attempt[0]:.3g} {stop:.6g}",
         ".control",
         "set num_threads=1",
         "save v(clk_out)",
@@ -109,15 +109,13 @@ def simulate(folder, name, text):
 
 
 def run(folder, name, make_deck):
-    """Run make_deck(step); the SG13G2 models can stall the solver, so a stall is run again at a finer step."""
-    code, stalled, errors, log = simulate(folder, name, make_deck(STEP))
-    step = STEP
-    for attempt, finer in enumerate(RETRY_STEPS, 1):
+    """Run make_deck(attempt); the SG13G2 models can stall the solver, so a stall is run again with the next attempt."""
+    code, stalled, errors, log = simulate(folder, name, make_deck(ATTEMPTS[0]))
+    for number, attempt in enumerate(ATTEMPTS[1:], 1):
         if not stalled:
             break
-        print(f"{name}: the solver stalled at a {step:.3g} s step, run again at {finer:.3g} s")
-        step = finer
-        code, stalled, errors, log = simulate(folder, f"{name}_retry{attempt}", make_deck(step))
+        print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step and reltol {attempt[1]:g}")
+        code, stalled, errors, log = simulate(folder, f"{name}_retry{number}", make_deck(attempt))
     if code != 0 or stalled:
         raise BenchError(f"ngspice failed on {name} (exit {code}), see {log}")
     if errors:
@@ -138,9 +136,9 @@ def search(folder):
         if code in measured:
             break
         name = f"search{attempt + 1}_code{code}"
-        run(folder, name, lambda step, name=name, code=code: deck(
+        run(folder, name, lambda attempt, name=name, code=code: deck(
             f"pipquietclock trim search, code {code}", SEARCH_TEMP, [(0, SEARCH_VDD)], [(0, code)],
-            SEARCH_VDD, SEARCH_STOP, name + ".txt", step))
+            SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt))
         rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
         measured[code] = measure.mean_frequency(rising, SEARCH_STOP - SEARCH_WINDOW, SEARCH_STOP)
         print(f"search run {attempt + 1}: code {code} gives {measured[code] / 1e6:.4f} MHz "
@@ -191,9 +189,9 @@ def main():
     stepped = step_toward_centre(code)
     stop = step_time + STEP_SETTLE
     name = "phased"
-    run(folder, name, lambda step: deck(
+    run(folder, name, lambda attempt: deck(
         f"pipquietclock trimmed loop at code {code}", corner_temp, points,
-        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", step))
+        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", attempt))
     times, values = measure.read_wrdata(os.path.join(folder, name + ".txt"))
     rising = measure.crossings(times, values, corner_vdd / 2)
     track = measure.frequency_track(rising)

@@ -71,11 +71,11 @@ def lines():
             source = tap_net(index) if level == 0 else tree_net(level, index)
             target = tree_net(level + 1, index // 2)
             on, off = (f"trim{level}", f"trimb{level}") if index % 2 else (f"trimb{level}", f"trim{level}")
-            reason = "carries no DC current, l=0.25u keeps leakage low at 105 C"
+            reason = "carries no DC current, l=0.25u for leakage, w=1.2u keeps the tree well below R_tap"
             out.append(f"MTN{level}_{index} {target} {on} {source} vss sg13_lv_nmos "
-                       f"w=0.3u l=0.25u ng=1 ; {reason}")
+                       f"w=1.2u l=0.25u ng=1 ; {reason}")
             out.append(f"MTP{level}_{index} {target} {off} {source} vdd sg13_lv_pmos "
-                       f"w=0.3u l=0.25u ng=1 ; {reason}")
+                       f"w=1.2u l=0.25u ng=1 ; {reason}")
         for index in range(inputs // 2):
             net = tree_net(level + 1, index)
             load = TAP_WIRE if net == "tap" else TREE_WIRE

@@ -357,32 +357,44 @@ T {C_H, one of four 2.5 pF plates} 4960 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4900 480 0 0 {name=CR1 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
 C {lab_pin.sym} 4900 450 0 1 {name=l227 lab=vref}
 C {lab_pin.sym} 4900 510 0 1 {name=l228 lab=vss}
-T {C_R, one C_H plate, so the tap through the tree still rises faster than vc} 4960 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 640 0 0 {name=MTN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4920 610 0 1 {name=l229 lab=vc}
-C {lab_pin.sym} 4880 640 0 0 {name=l230 lab=enb}
-C {lab_pin.sym} 4920 670 0 1 {name=l231 lab=vref}
-C {lab_pin.sym} 4920 640 0 1 {name=l232 lab=vss}
-T {carries I_SC while en is low} 4960 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 800 0 0 {name=MTP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4920 830 0 1 {name=l233 lab=vc}
-C {lab_pin.sym} 4880 800 0 0 {name=l234 lab=enbuf}
-C {lab_pin.sym} 4920 770 0 1 {name=l235 lab=vref}
-C {lab_pin.sym} 4920 800 0 1 {name=l236 lab=vdd}
-T {carries I_SC while en is low} 4960 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4900 960 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 4900 930 0 1 {name=l237 lab=vc}
-C {lab_pin.sym} 4900 990 0 1 {name=l238 lab=vss}
-T {run to the amplifier and the mirror} 4960 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4900 1120 0 0 {name=CW2 model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 4900 1090 0 1 {name=l239 lab=cs}
-C {lab_pin.sym} 4900 1150 0 1 {name=l240 lab=vss}
-T {short run from the switches to C_S} 4960 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 0 0 0 {name=CW3 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 5600 -30 0 1 {name=l241 lab=ph1}
-C {lab_pin.sym} 5600 30 0 1 {name=l242 lab=vss}
-T {phase line} 5660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 160 0 0 {name=CW4 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 5600 130 0 1 {name=l243 lab=ph2}
+T {C_R, the tap sees R_tap as vc sees V_R/I_SC, so equal plates give both inputs one pole} 4960 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 640 0 0 {name=CR2 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
+C {lab_pin.sym} 4900 610 0 1 {name=l229 lab=vref}
+C {lab_pin.sym} 4900 670 0 1 {name=l230 lab=vss}
+T {C_R, one of four 2.5 pF plates} 4960 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 800 0 0 {name=CR3 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
+C {lab_pin.sym} 4900 770 0 1 {name=l231 lab=vref}
+C {lab_pin.sym} 4900 830 0 1 {name=l232 lab=vss}
+T {C_R, one of four 2.5 pF plates} 4960 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=CR4 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
+C {lab_pin.sym} 4900 930 0 1 {name=l233 lab=vref}
+C {lab_pin.sym} 4900 990 0 1 {name=l234 lab=vss}
+T {C_R, one of four 2.5 pF plates} 4960 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1120 0 0 {name=MTN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4920 1090 0 1 {name=l235 lab=vc}
+C {lab_pin.sym} 4880 1120 0 0 {name=l236 lab=enb}
+C {lab_pin.sym} 4920 1150 0 1 {name=l237 lab=vref}
+C {lab_pin.sym} 4920 1120 0 1 {name=l238 lab=vss}
+T {carries I_SC while en is low} 4960 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MTP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5620 30 0 1 {name=l239 lab=vc}
+C {lab_pin.sym} 5580 0 0 0 {name=l240 lab=enbuf}
+C {lab_pin.sym} 5620 -30 0 1 {name=l241 lab=vref}
+C {lab_pin.sym} 5620 0 0 1 {name=l242 lab=vdd}
+T {carries I_SC while en is low} 5660 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 160 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 5600 130 0 1 {name=l243 lab=vc}
 C {lab_pin.sym} 5600 190 0 1 {name=l244 lab=vss}
-T {phase line} 5660 150 0 0 0.2 0.2 {}
+T {run to the amplifier and the mirror} 5660 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 320 0 0 {name=CW2 model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 5600 290 0 1 {name=l245 lab=cs}
+C {lab_pin.sym} 5600 350 0 1 {name=l246 lab=vss}
+T {short run from the switches to C_S} 5660 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 480 0 0 {name=CW3 model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 5600 450 0 1 {name=l247 lab=ph1}
+C {lab_pin.sym} 5600 510 0 1 {name=l248 lab=vss}
+T {phase line} 5660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 640 0 0 {name=CW4 model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 5600 610 0 1 {name=l249 lab=ph2}
+C {lab_pin.sym} 5600 670 0 1 {name=l250 lab=vss}
+T {phase line} 5660 630 0 0 0.2 0.2 {}

@@ -1,6 +1,7 @@
 # Solver stall in the trim search at ss
 
-The first trim search run at ss (1.2 V, 27 C, code 15) stopped at 4.25 us with "Timestep too small" at node vdd, with the gear and the trapezoidal methods alike and also with a larger gmin and rshunt. The circuit was in normal operation at that point (VCTRL 0.54 V, vc and the tap near 0.3 V). The same deck with a 0.5 ns maximum step ran through. The trimmed bench now repeats a stalled run at a finer step and prints that it did, so a stall costs time but never a figure.
+The first trim search run at ss (1.2 V, 27 C, code 15) stopped at 4.25 us with "Timestep too small" at node vdd, with the gear and the trapezoidal methods alike and also with a larger gmin and rshunt. The circuit was in normal operation at that point (VCTRL 0.54 V, vc and the tap near 0.3 V). The same deck with a 0.5 ns maximum step ran through. The trimmed bench now repeats a stalled run with another step and tolerance and prints that it did.
 
-With the new level restorer the tt search stalled the same way at 0.84 us. VDD had only junction capacitance behind the bench's 1 ohm source. A 20 pF capacitor at the pin, standing for the pad and board decoupling, carried that run past 1.3 us (its 20 ps time constant leaves the ripple bench's 1 ns edges intact), but the full search still stalled at 3.39 us (ring node n2 rising, no node below ground). The cause in the device models was not found. The sim deck therefore runs at a 0.5 ns step, and the trimmed bench keeps its retries.
-Because a stall late in a 1 ns phased run threw away up to half an hour, and the 0.5 ns sim run cost no more CPU per simulated microsecond than the 1 ns runs (41 s), the trimmed bench starts at 0.5 ns and retries at 0.25 ns.
+With the new level restorer the tt search stalled the same way at 0.84 us. VDD had only junction capacitance behind the bench's 1 ohm source. A 20 pF capacitor at the pin, standing for the pad and board decoupling, carried that run past 1.3 us (its 20 ps time constant leaves the ripple bench's 1 ns edges intact), but the full search still stalled at 3.39 us (ring node n2 rising, no node below ground). The cause was not found in the circuit. The sim deck therefore runs at a 0.5 ns step, and the trimmed bench retries a stalled run once with another step and tolerance.
+
+The logs showed that ngspice used its SPARSE 1.3 solver by default. With the KLU solver (option klu) the decks that had stalled at 0.6 us and at 3.39 us both ran through, and 30% faster, so every deck now runs with KLU. The scdet bench still stalled at ss_cold with KLU (node ck, 6.46 us at 50% duty).
