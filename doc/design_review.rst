@@ -20,12 +20,12 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR2
      - fatal
      - Trim step at ff, -40 C, top codes. Gm rises 1.29 times in the cold, V_R 1.1 times at the top codes and the VCO gain up to 1.5 times, so crossover reaches the detector pole. The trim step enters after that pole and the overshoot comes out at 20 to 39% against a 20% limit.
-     - pqc_filter places R_z in series with C_I, sized so that its zero cancels the detector pole, and C_2 from VCTRL to ground.
+     - pqc_filter places R_z in series with C_I, sized so that its zero cancels the detector pole, and C_2 from VCTRL to ground. The zero also reaches the response to a trim step, which enters at the tap, so a capacitor C_R equal to C_H on the tap gives the reference the detector's pole and removes that closed-loop zero.
      - Row ``stability`` (``trimmed.overshoot_pct``) at every corner, from a four-code step at the trimmed code.
    * - DR3
      - serious
      - Lock at ss_cold with VCTRL starting at ground. The amplifier slews at I0/C_I for about 4.5 us and the frequency overshoots 28%, which leaves little of the 15 us lock limit.
-     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz. Because the tap is at 0 V while the mirrors are off, the tap rises faster than vc after enable, so a capacitor C_R of 2.5 pF on the tap slows it toward vc.
+     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz. Because the tap is at 0 V while the mirrors are off, it would rise far faster than vc after enable, so a capacitor C_R equal to C_H on the tap gives both inputs the same time constant.
      - Row ``lock_time`` (``trimmed.lock_us``) at every corner, row ``vco_start`` at every corner.
    * - DR4
      - serious

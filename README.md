@@ -35,9 +35,9 @@ The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/s
 | Quantity | Value | Note |
 |---|---|---|
 | I_R, I_SC | 2.8 uA each | five units each of one PMOS array, cascoded |
-| R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient |
+| R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient, tree of 1.2 um transmission gates |
 | C_S, C_H | 1 pF, 10 pF | the detector runs from the ring clock divided by two, so its phases have 50% duty |
-| C_R | 2.5 pF on the tap | slows the tap toward vc after enable |
+| C_R | 10 pF on the tap | gives the reference the detector's pole, for the start and for trim steps |
 | Amplifier | I0 = 1 uA, K = 3, Gm0 8.7 uS at tt, A0 68 dB | 3.5 uA with its bias and turnaround mirror |
 | C_I, R_z, C_2 | 10 pF, 128 kOhm, 2 pF | R_z C_I matches the detector pole at half the clock rate |
 | VCO | 8:1 replica of the bias diode, 1:2 rail mirror, about 27 uA at 16 MHz | gain 56 to 98 MHz/V over the corners |
