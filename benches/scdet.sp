@@ -26,6 +26,8 @@ cload vc 0 200f
 
 .control
 set num_threads=1
+* a junction gmin and a current tolerance above the defaults carry the clock edges past a solver stall seen at ss_cold
+option gmin=1e-11 abstol=1e-10
 let current = 2.8e-6
 let capacitor = 1e-12
 let fdiv = 8e6

@@ -29,9 +29,13 @@ HOLD = 4.5e-6
 MEASURE_WINDOW = 1.0e-6
 STEP_SETTLE = 6.0e-6
 
-# time step and tolerance of each attempt; a stall is met at points that move with
-# any small change, so the retry changes both
-ATTEMPTS = ((0.5e-9, 1e-4), (0.4e-9, 2e-4))
+# time step and solver options of each attempt; a stall meets the same point for any step,
+# and a looser current tolerance or a larger junction gmin carried runs past it
+ATTEMPTS = (
+    (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10"),
+    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9"),
+    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 vntol=1e-5"),
+)
 
 # the search runs stop once the loop has settled from the replica start
 SEARCH_STOP = 7.2e-6
@@ -78,7 +82,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.path.join(root, 'spice', 'pqc_top.spice')}",
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
-        f".options reltol={attempt[1]:g} method=gear rshunt=1e12 klu",
+        f".options {attempt[1]} method=gear rshunt=1e12 klu",
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
@@ -110,17 +114,21 @@ def simulate(folder, name, text):
 
 def run(folder, name, make_deck):
     """Run make_deck(attempt); the SG13G2 models can stall the solver, so a stall is run again with the next attempt."""
-    code, stalled, errors, log = simulate(folder, name, make_deck(ATTEMPTS[0]))
+    run_name = name
+    code, stalled, errors, log = simulate(folder, run_name, make_deck(ATTEMPTS[0]))
     for number, attempt in enumerate(ATTEMPTS[1:], 1):
         if not stalled:
             break
-        print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step and reltol {attempt[1]:g}")
-        code, stalled, errors, log = simulate(folder, f"{name}_retry{number}", make_deck(attempt))
-    if code != 0 or stalled:
-        raise BenchError(f"ngspice failed on {name} (exit {code}), see {log}")
+        print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step and {attempt[1]}")
+        run_name = f"{name}_retry{number}"
+        code, stalled, errors, log = simulate(folder, run_name, make_deck(attempt))
+    if stalled:
+        raise BenchError(f"the solver stalled on every attempt of {name}, last in {log}")
+    if code != 0:
+        raise BenchError(f"ngspice failed on {run_name} (exit {code}), see {log}")
     if errors:
-        raise BenchError(f"ngspice reported an error in {name}: {errors[0]}")
-    return name
+        raise BenchError(f"ngspice reported an error in {run_name}: {errors[0]}")
+    return run_name
 
 
 def rising_edges(folder, waveform, vdd):

@@ -22,13 +22,13 @@ The bias current cancels, and the supply cancels to first order because both mir
 |---|---|
 | pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC, sink for the amplifier bias |
 | pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, five-level transmission-gate tree |
-| pqc_scdet | divide-by-two, non-overlap generator, C_S, C_H, enable switch from vc to the tap |
-| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirror |
+| pqc_scdet | divide-by-two, non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
+| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror |
 | pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
 | pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer |
 | pqc_buf | tapered inverters for the 100 fF load |
 
-The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/schgen.py` from the device list beside it (`xschem/NAME.cell`, one device a line with the reason for its size), and both files are committed. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
+The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/schgen.py` from the device list beside it (`xschem/NAME.cell`, one device a line with the reason for its size), and both files are committed. The device list of the trim string is itself typed out by `tools/rtrim_cell.py`, because it repeats one unit and one switch. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
 
 ## Design values
 

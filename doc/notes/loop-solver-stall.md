@@ -5,3 +5,5 @@ The first trim search run at ss (1.2 V, 27 C, code 15) stopped at 4.25 us with "
 With the new level restorer the tt search stalled the same way at 0.84 us. VDD had only junction capacitance behind the bench's 1 ohm source. A 20 pF capacitor at the pin, standing for the pad and board decoupling, carried that run past 1.3 us (its 20 ps time constant leaves the ripple bench's 1 ns edges intact), but the full search still stalled at 3.39 us (ring node n2 rising, no node below ground). The cause was not found in the circuit. The sim deck therefore runs at a 0.5 ns step, and the trimmed bench retries a stalled run once with another step and tolerance.
 
 The logs showed that ngspice used its SPARSE 1.3 solver by default. With the KLU solver (option klu) the decks that had stalled at 0.6 us and at 3.39 us both ran through, and 30% faster, so every deck now runs with KLU. The scdet bench still stalled at ss_cold with KLU (node ck, 6.46 us at 50% duty).
+
+At ff the phased run stalled with KLU too, at 6.67 us and, on the retry, at exactly 1.31135 us with every step and integration setting tried, so the stall is met at a physical event in the waveform and not at a step size. A junction gmin of 1e-11 S or a current tolerance (abstol) of 1e-9 A carried that run past it. The trimmed bench now runs with gmin=1e-11 and abstol=1e-10 from its first attempt and makes up to three attempts with other steps and tolerances. An abstol of 1e-10 A is 0.01 mV of amplifier input at 8.7 uS, so it moves no figure measurably. The scdet bench runs with the same two options.
