@@ -54,7 +54,35 @@ The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the CI run named in [doc/results.md](doc/results.md), which holds every row at every corner. Nothing is extracted yet, because no block is drawn. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+
+| Row | Limit | Worst figure (corner) | State |
+|---|---|---|---|
+| function_typical | 15.52 to 16.48 MHz | 15.998 MHz (tt, code 15) | met |
+| supply_current | 200 uA | 42.0 uA (tt) | met |
+| locked_frequency | 3% | 0.84% (ss_cold, code 4) | met at tt, ss, ss_cold, ff; no figure at ff_hot (solver stall) |
+| supply_shift | 0.3% | 0.114% (tt) | met at four corners; no figure at ff_hot |
+| ripple | 2% | 1.22% (ss_cold) | met at four corners; no figure at ff_hot |
+| lock_time | 15 us | 4.29 us (ss) | met at four corners; no figure at ff_hot |
+| function (duty) | 40 to 60% | 48.99 to 51.21% | met at four corners; no figure at ff_hot |
+| stability (overshoot) | 20% | 16.8% (ff) | met at four corners; no figure at ff_hot |
+| ota_offset_sigma | 2 mV | 0.81 mV (tt, 40 samples) | met |
+| ota_gm_flatness | 10% | 3.14% (ff_hot) | met |
+| temperature_stretch | 2% (stretch) | 0.43% (tt, 105 C) | met |
+| model_agreement, jitter_stretch, logic rows | | | not built yet |
+
+The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
+
+![Lock from enable](doc/lock_tt.png)
+
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench writes (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency dips and overshoots once before it settles, while the bias mirrors and the amplifier start. The cause is not isolated yet, and lock within 1% still comes in under 4 us.
+
+## Known limitations
+
+- The loop transient costs about 40 s of CPU for each simulated microsecond, so the trimmed bench takes 23 to 43 minutes a corner and the CI run took 50.5 minutes on 8 cores.
+- ngspice's transient can stall ("timestep too small") at points that the SG13G2 device models reach during ring edges. The trimmed bench repeats a stalled run with other solver options, up to three times, and says so in its log. A corner whose attempts all stall gives no figure and is listed in `signoff/pending`.
+- The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
+- The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet.
 
 ## Use
 
