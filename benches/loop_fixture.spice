@@ -6,7 +6,6 @@ rsupply vdd_source vdd 1
 rground vss 0 0.01
 
 * pad and board decoupling at the pin: 20 ps with the 1 ohm source, so it leaves 1 ns ripple edges intact
-* and keeps the solver off node vdd, where it stalled without it
 cvdd_pin vdd vss 20p
 
 * bench bias current through the pin

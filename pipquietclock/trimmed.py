@@ -128,7 +128,6 @@ def run(folder, name, make_deck):
         raise BenchError(f"ngspice failed on {run_name} (exit {code}), see {log}")
     if errors:
         raise BenchError(f"ngspice reported an error in {run_name}: {errors[0]}")
-    return run_name
 
 
 def rising_edges(folder, waveform, vdd):
