@@ -12,13 +12,13 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-.tran 0.5n 12.2u
+.tran 0.5n 10u
 
 .control
 set num_threads=1
 save v(clk_out) i(vsupply)
 run
-meas tran supply_current avg i(vsupply) from=10.2u to=12.2u
+meas tran supply_current avg i(vsupply) from=8u to=10u
 let idd_ua = -supply_current * 1e6
 echo "idd_ua = $&idd_ua"
 wrdata clk_out.txt v(clk_out)

@@ -161,3 +161,20 @@ def spread_pct(values):
         raise MeasurementError("a spread needs two values or more")
     mean = sum(values) / len(values)
     return 100.0 * (max(values) - min(values)) / mean
+
+
+def window_drift_pct(rising, start, stop, span):
+    """Change of the mean frequency from the span before start to [start, stop], in percent."""
+    if span <= 0:
+        raise MeasurementError("the span before a window must be positive")
+    return 100.0 * abs(mean_frequency(rising, start, stop) / mean_frequency(rising, start - span, start) - 1)
+
+
+def largest_excursion_pct(track, start, stop, final):
+    """Largest departure of the tracked frequency from final within [start, stop], in percent."""
+    if final <= 0:
+        raise MeasurementError("final frequency must be positive")
+    inside = [freq for time, freq in track if start <= time <= stop]
+    if not inside:
+        raise MeasurementError("no tracked frequency in the window")
+    return max(100.0 * abs(freq / final - 1) for freq in inside)

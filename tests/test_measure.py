@@ -129,3 +129,25 @@ def test_empty_picks_fail():
         measure.worst_error_pct([], 16e6)
     with pytest.raises(measure.MeasurementError):
         measure.spread_pct([16e6])
+
+
+def test_window_drift_of_a_settling_and_a_settled_clock():
+    # tau 1 us from 20% off: the mean over 6 to 7 us sits about 0.05% below the 5.5 to 6 us mean
+    settling = settling_edges(19.2e6, 16e6, 1e-6, 8e-6)
+    drift = measure.window_drift_pct(settling, 6e-6, 7e-6, 0.5e-6)
+    assert 0.02 < drift < 0.1
+    steady = [index / 16e6 for index in range(1, 200)]
+    assert measure.window_drift_pct(steady, 6e-6, 7e-6, 0.5e-6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_drift_pct(steady, 6e-6, 7e-6, 0.0)
+
+
+def test_largest_excursion_either_side_in_either_order():
+    track = [(1e-6, 12.8e6), (2e-6, 21.6e6), (3e-6, 16e6)]
+    assert measure.largest_excursion_pct(track, 0, 4e-6, 16e6) == pytest.approx(35.0)
+    track = [(1e-6, 21.6e6), (2e-6, 12.0e6), (3e-6, 16e6)]
+    assert measure.largest_excursion_pct(track, 0, 4e-6, 16e6) == pytest.approx(35.0)
+    # the window leaves the early swing out
+    assert measure.largest_excursion_pct(track, 2.5e-6, 4e-6, 16e6) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.largest_excursion_pct(track, 5e-6, 6e-6, 16e6)

@@ -2,11 +2,14 @@ import re
 
 import pytest
 
-from pipquietclock import trim, trimmed
+from pipquietclock import loop, tempco, trim, trimmed
 
 
-def fake_simulator(frequency_at_code, stall_first=False):
-    """Stands in for ngspice: writes a clock whose frequency follows the deck's trim code."""
+def fake_simulator(frequency_at_code, stall_first=False, drift_per_us=0.0):
+    """Stands in for ngspice: writes a clock whose frequency follows the deck's trim code.
+
+    drift_per_us adds a share of frequency for each microsecond of the run, a loop that never settles.
+    """
     calls = []
 
     def simulate(folder, name, text):
@@ -35,7 +38,7 @@ def fake_simulator(frequency_at_code, stall_first=False):
         with open(f"{folder}/{waveform}", "w") as handle:
             time, high = 0.0, False
             while time < stop:
-                period = 1.0 / frequency_at_code(code_at(time))
+                period = 1.0 / (frequency_at_code(code_at(time)) * (1 + drift_per_us * time * 1e6))
                 handle.write(f"{time:.12e} {1.2 if high else 0.0}\n")
                 time += 0.02 * period
                 handle.write(f"{time:.12e} {0.0 if high else 1.2}\n")
@@ -57,25 +60,53 @@ def bench_env(tmp_path, monkeypatch):
     return tmp_path
 
 
+def figures_of(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+
+
 def test_search_and_phases_of_a_slow_corner(bench_env, monkeypatch, capsys):
     # 12% slow at code 15, so the search must go down to a lower code
     base = 16e6 * 0.88 * trim.resistance_share(15)
     simulate, calls = fake_simulator(lambda code: base / trim.resistance_share(code))
-    monkeypatch.setattr(trimmed, "simulate", simulate)
+    monkeypatch.setattr(loop, "simulate", simulate)
     assert trimmed.main() == 0
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    figures = figures_of(capsys.readouterr().out)
     assert int(figures["code"]) == trim.code_for_frequency(15, 16e6 * 0.88)
-    assert int(figures["search_runs"]) <= trimmed.SEARCH_RUNS
+    assert float(figures["search_freq_mhz"]) == pytest.approx(16 * 0.88, rel=1e-3)
     assert float(figures["freq_error_pct"]) < 1.0
     assert float(figures["supply_shift_pct"]) == pytest.approx(0.0, abs=1e-3)
     assert float(figures["duty_pct"]) == pytest.approx(50.0, abs=0.5)
     assert float(figures["lock_us"]) < 0.5
-    assert calls[-1] == "phased"
+    assert float(figures["settle_step_pct"]) < 1e-3
+    # four codes toward the centre
+    assert int(figures["step_code"]) == int(figures["code"]) + 4
+    assert calls == ["search_code15", "phased"]
 
 
-def test_a_stalled_run_is_repeated_once_at_a_finer_step(bench_env, monkeypatch, capsys):
+def test_a_stalled_run_is_repeated_at_the_next_attempt(bench_env, monkeypatch, capsys):
     simulate, calls = fake_simulator(lambda code: 16e6 / trim.resistance_share(code), stall_first=True)
-    monkeypatch.setattr(trimmed, "simulate", simulate)
+    monkeypatch.setattr(loop, "simulate", simulate)
     assert trimmed.main() == 0
-    assert calls[:2] == ["search1_code15", "search1_code15_retry1"]
+    assert calls[:2] == ["search_code15", "search_code15_retry1"]
     assert "run again" in capsys.readouterr().out
+
+
+def test_a_loop_still_moving_fails_the_settling_check(bench_env, monkeypatch, capsys):
+    # 0.1% a microsecond moves a window 0.075% from the half microsecond before it
+    simulate, _ = fake_simulator(lambda code: 16e6 / trim.resistance_share(code), drift_per_us=1e-3)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    assert trimmed.main() == 1
+    out = capsys.readouterr().out
+    assert "settling:" in out
+    assert 0.05 < float(figures_of(out)["settle_120_pct"]) < 0.1
+
+
+def test_tempco_reads_three_supplies(bench_env, monkeypatch, capsys):
+    # 2% fast at its code, whatever the code
+    simulate, calls = fake_simulator(lambda code: 16e6 * 1.02)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    assert tempco.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert float(figures["freq_error_pct"]) == pytest.approx(2.0, abs=0.01)
+    assert {"freq_mhz_108", "freq_mhz_120", "freq_mhz_132"} <= set(figures)
+    assert calls == ["search_code15", "supplies"]
