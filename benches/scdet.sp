@@ -26,15 +26,14 @@ cload vc 0 200f
 
 .control
 set num_threads=1
-* a junction gmin and a current tolerance above the defaults carry the clock edges past a solver stall seen at ss_cold
-option gmin=1e-11 abstol=1e-10
 let current = 2.8e-6
 let capacitor = 1e-12
 let fdiv = 8e6
-save v(vc) v(vref) v(vdd) v(x1.ph1) v(x1.ph2)
+save v(vc) v(vref) v(vdd) v(ck) v(x1.ph1) v(x1.ph2)
 
 foreach percent 50 40 60
-  alterparam duty = 0.0{$percent}
+  let fraction = $percent / 100
+  alterparam duty = $&fraction
   reset
   tran 0.1n 11u 0 0.5n
 
@@ -54,6 +53,19 @@ foreach percent 50 40 60
   set vc{$percent} = "$&vcavg"
   echo "duty $percent% gives v(vc) $&vcavg V"
 
+  * duty applied on ck, high time over period at half swing
+  let half = v(vdd)[0] / 2
+  let high = -1
+  let cycle = -1
+  meas tran high trig v(ck) val=$&half rise=1 td=10u targ v(ck) val=$&half fall=1 td=10u
+  meas tran cycle trig v(ck) val=$&half rise=1 td=10u targ v(ck) val=$&half rise=2 td=10u
+  if high <= 0 | cycle <= 0
+    echo "error: no clock duty measured at $percent% duty"
+    quit 1
+  end
+  let dutymeas = 100 * high / cycle
+  echo "duty_meas_{$percent}_pct = $&dutymeas"
+
   if $percent = 50
     let vcmax = 0
     let vcmin = 0
@@ -63,7 +75,6 @@ foreach percent 50 40 60
     meas tran vcmin min v(vc) from=10u to=11u
     meas tran vcoff find v(vc) at=0.9u
     meas tran vrefoff find v(vref) at=0.9u
-    let half = v(vdd)[0] / 2
     let gap12 = 0
     let gap21 = 0
     meas tran gap12 trig v(x1.ph1) val=$&half fall=1 td=10u targ v(x1.ph2) val=$&half rise=1 td=10u
