@@ -79,7 +79,23 @@ foreach percent 50 40 60
     let gap21 = 0
     meas tran gap12 trig v(x1.ph1) val=$&half fall=1 td=10u targ v(x1.ph2) val=$&half rise=1 td=10u
     meas tran gap21 trig v(x1.ph2) val=$&half fall=1 td=10u targ v(x1.ph1) val=$&half rise=1 td=10u
-    if vcmax = 0 | vcmin = 0 | vcoff < 0 | vrefoff < 0 | gap12 = 0 | gap21 = 0
+
+    * phase levels 20 ns into each phase, on the switch gates
+    let rise1 = 0
+    let rise2 = 0
+    meas tran rise1 when v(x1.ph1)=$&half rise=1 td=10u
+    meas tran rise2 when v(x1.ph2)=$&half rise=1 td=10u
+    let mid1 = rise1 + 20e-9
+    let mid2 = rise2 + 20e-9
+    let ph1on = -1
+    let ph2off = -1
+    let ph2on = -1
+    let ph1off = -1
+    meas tran ph1on find v(x1.ph1) at=$&mid1
+    meas tran ph2off find v(x1.ph2) at=$&mid1
+    meas tran ph2on find v(x1.ph2) at=$&mid2
+    meas tran ph1off find v(x1.ph1) at=$&mid2
+    if vcmax = 0 | vcmin = 0 | vcoff < 0 | vrefoff < 0 | gap12 = 0 | gap21 = 0 | rise1 = 0 | rise2 = 0 | ph1on < 0 | ph2on < 0 | ph1off = -1 | ph2off = -1
       echo "error: a measure at 50% duty failed"
       quit 1
     end
@@ -97,6 +113,19 @@ foreach percent 50 40 60
     echo "en_low_tie_mv = $&tiemv"
     echo "gap12_ns = $&gap12ns"
     echo "gap21_ns = $&gap21ns"
+
+    let phhigh = ph1on
+    if ph2on < phhigh
+      let phhigh = ph2on
+    end
+    let phlow = abs(ph1off)
+    if abs(ph2off) > phlow
+      let phlow = abs(ph2off)
+    end
+    let phhighpct = 100 * phhigh / v(vdd)[0]
+    let phlowmv = 1000 * phlow
+    echo "phase_high_pct = $&phhighpct"
+    echo "phase_low_mv = $&phlowmv"
   end
 end
 
