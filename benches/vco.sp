@@ -32,6 +32,9 @@ cdet ck 0 10f
 .control
 set num_threads=1
 save ck out vdd vctrl vpre vivco#branch xvco.vr
+* restorer devices on vdd: both latch limits, the enable pull-up, the output pmos
+save @n.xvco.xmlsp.nsg13_lv_pmos[ids] @n.xvco.xmlsq.nsg13_lv_pmos[ids]
+save @n.xvco.xmle.nsg13_lv_pmos[ids] @n.xvco.xmop.nsg13_lv_pmos[ids]
 
 op
 let vp = v(vpre)
@@ -193,6 +196,29 @@ foreach run 1 2 3 4 5
     end
     let duty_out = 100 * (tofall - torise) / tbefore
     echo "duty_out_pct = $&duty_out"
+
+    * static current of the restorer: its vdd current averaged over the middle
+    * fifth of each half period of ck, the larger of the two halves
+    let irest = 1e-3
+    if nbefore > 3
+      let irdev = @n.xvco.xmlsp.nsg13_lv_pmos[ids] + @n.xvco.xmlsq.nsg13_lv_pmos[ids] + @n.xvco.xmle.nsg13_lv_pmos[ids] + @n.xvco.xmop.nsg13_lv_pmos[ids]
+      let thigh = tfall - tb0
+      let tlow = tbefore - thigh
+      let w1a = tb0 + 0.4 * thigh
+      let w1b = tb0 + 0.6 * thigh
+      let w2a = tfall + 0.4 * tlow
+      let w2b = tfall + 0.6 * tlow
+      let irest1 = 1e-3
+      let irest2 = 1e-3
+      meas tran irest1 avg irdev from=$&w1a to=$&w1b
+      meas tran irest2 avg irdev from=$&w2a to=$&w2b
+      let irest = irest1
+      if irest2 > irest1
+        let irest = irest2
+      end
+    end
+    let irest_ua = irest * 1e6
+    echo "restorer_static_ua = $&irest_ua"
     let sens = abs((tafter / tbefore - 1) / ($dvs / $vsup))
     if nbefore < 4
       let sens = 10

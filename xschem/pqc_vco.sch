@@ -189,85 +189,61 @@ C {lab_pin.sym} 2080 960 0 0 {name=l116 lab=n2}
 C {lab_pin.sym} 2120 990 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2120 960 0 1 {name=l118 lab=vss}
 T {local complement of n2} 2160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1120 0 0 {name=MLS model=sg13_lv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1150 0 1 {name=l119 lab=lt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1120 0 0 {name=MLSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1150 0 1 {name=l119 lab=lp}
 C {lab_pin.sym} 2080 1120 0 0 {name=l120 lab=gp}
 C {lab_pin.sym} 2120 1090 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2120 1120 0 1 {name=l122 lab=vdd}
-T {tail, an eighth of the input branch} 2160 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MLPA model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 30 0 1 {name=l123 lab=xb}
-C {lab_pin.sym} 2780 0 0 0 {name=l124 lab=n2}
-C {lab_pin.sym} 2820 -30 0 1 {name=l125 lab=lt}
-C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=lt}
-T {pair compares n2 with its complement, no hysteresis} 2860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=MLPB model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 190 0 1 {name=l127 lab=dm}
-C {lab_pin.sym} 2780 160 0 0 {name=l128 lab=n2b}
-C {lab_pin.sym} 2820 130 0 1 {name=l129 lab=lt}
-C {lab_pin.sym} 2820 160 0 1 {name=l130 lab=lt}
-T {pair} 2860 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 320 0 0 {name=MLNM model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 290 0 1 {name=l131 lab=dm}
-C {lab_pin.sym} 2780 320 0 0 {name=l132 lab=dm}
-C {lab_pin.sym} 2820 350 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 2820 320 0 1 {name=l134 lab=vss}
-T {mirror load} 2860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 480 0 0 {name=MLNO model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 450 0 1 {name=l135 lab=xb}
-C {lab_pin.sym} 2780 480 0 0 {name=l136 lab=dm}
+T {a quarter of the input branch, so the inputs win at any rail} 2160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MLSQ model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 30 0 1 {name=l123 lab=lq}
+C {lab_pin.sym} 2780 0 0 0 {name=l124 lab=gp}
+C {lab_pin.sym} 2820 -30 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=vdd}
+T {one limit a side, because a shared one collapses and holds both outputs low} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=MLPP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 190 0 1 {name=l127 lab=p}
+C {lab_pin.sym} 2780 160 0 0 {name=l128 lab=q}
+C {lab_pin.sym} 2820 130 0 1 {name=l129 lab=lp}
+C {lab_pin.sym} 2820 160 0 1 {name=l130 lab=lp}
+T {cross-coupled pull-up} 2860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 320 0 0 {name=MLPQ model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 350 0 1 {name=l131 lab=q}
+C {lab_pin.sym} 2780 320 0 0 {name=l132 lab=p}
+C {lab_pin.sym} 2820 290 0 1 {name=l133 lab=lq}
+C {lab_pin.sym} 2820 320 0 1 {name=l134 lab=lq}
+T {cross-coupled pull-up} 2860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 480 0 0 {name=MLNP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 450 0 1 {name=l135 lab=p}
+C {lab_pin.sym} 2780 480 0 0 {name=l136 lab=n2}
 C {lab_pin.sym} 2820 510 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2820 480 0 1 {name=l138 lab=vss}
-T {mirror load} 2860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 640 0 0 {name=MIAP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 670 0 1 {name=l139 lab=xi}
-C {lab_pin.sym} 2780 640 0 0 {name=l140 lab=xb}
-C {lab_pin.sym} 2820 610 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 2820 640 0 1 {name=l142 lab=vdd}
-T {small, the slow comparator edge costs crowbar current} 2860 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MIAN model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 770 0 1 {name=l143 lab=xi}
-C {lab_pin.sym} 2780 800 0 0 {name=l144 lab=xb}
-C {lab_pin.sym} 2820 830 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 2820 800 0 1 {name=l146 lab=vss}
-T {small, the slow comparator edge costs crowbar current} 2860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=MIBP model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 990 0 1 {name=l147 lab=xj}
-C {lab_pin.sym} 2780 960 0 0 {name=l148 lab=xi}
+T {driven by the slow ring node, its late edge matches the complement's delay} 2860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 640 0 0 {name=MLNQ model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 610 0 1 {name=l139 lab=q}
+C {lab_pin.sym} 2780 640 0 0 {name=l140 lab=n2b}
+C {lab_pin.sym} 2820 670 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 2820 640 0 1 {name=l142 lab=vss}
+T {driven by the complement} 2860 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MLE model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 830 0 1 {name=l143 lab=p}
+C {lab_pin.sym} 2780 800 0 0 {name=l144 lab=en}
+C {lab_pin.sym} 2820 770 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 2820 800 0 1 {name=l146 lab=vdd}
+T {holds ck low while en is low} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=MOP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 990 0 1 {name=l147 lab=ck}
+C {lab_pin.sym} 2780 960 0 0 {name=l148 lab=p}
 C {lab_pin.sym} 2820 930 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2820 960 0 1 {name=l150 lab=vdd}
-T {nand with en, taper} 2860 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1120 0 0 {name=MIBE model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1150 0 1 {name=l151 lab=xj}
-C {lab_pin.sym} 2780 1120 0 0 {name=l152 lab=en}
-C {lab_pin.sym} 2820 1090 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 2820 1120 0 1 {name=l154 lab=vdd}
-T {holds ck low while en is low, whatever the ring nodes do} 2860 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MIBN model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 -30 0 1 {name=l155 lab=xj}
-C {lab_pin.sym} 3480 0 0 0 {name=l156 lab=xi}
-C {lab_pin.sym} 3520 30 0 1 {name=l157 lab=mb}
-C {lab_pin.sym} 3520 0 0 1 {name=l158 lab=vss}
-T {nand with en, series pair twice the width} 3560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 160 0 0 {name=MINE model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 130 0 1 {name=l159 lab=mb}
-C {lab_pin.sym} 3480 160 0 0 {name=l160 lab=en}
-C {lab_pin.sym} 3520 190 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 3520 160 0 1 {name=l162 lab=vss}
-T {nand with en} 3560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 320 0 0 {name=MOP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 350 0 1 {name=l163 lab=ck}
-C {lab_pin.sym} 3480 320 0 0 {name=l164 lab=xj}
-C {lab_pin.sym} 3520 290 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 3520 320 0 1 {name=l166 lab=vdd}
-T {output inverter, drives pqc_buf and the detector} 3560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 0 {name=MON model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 450 0 1 {name=l167 lab=ck}
-C {lab_pin.sym} 3480 480 0 0 {name=l168 lab=xj}
-C {lab_pin.sym} 3520 510 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} 3520 480 0 1 {name=l170 lab=vss}
-T {output inverter} 3560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 640 0 0 {name=CWC model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 3500 610 0 1 {name=l171 lab=ck}
-C {lab_pin.sym} 3500 670 0 1 {name=l172 lab=vss}
-T {clock routing} 3560 630 0 0 0.2 0.2 {}
+T {output inverter, drives pqc_buf and the detector} 2860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1120 0 0 {name=MON model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1090 0 1 {name=l151 lab=ck}
+C {lab_pin.sym} 2780 1120 0 0 {name=l152 lab=p}
+C {lab_pin.sym} 2820 1150 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 2820 1120 0 1 {name=l154 lab=vss}
+T {output inverter} 2860 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=CWC model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 3500 -30 0 1 {name=l155 lab=ck}
+C {lab_pin.sym} 3500 30 0 1 {name=l156 lab=vss}
+T {clock routing} 3560 -10 0 0 0.2 0.2 {}
