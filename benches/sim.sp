@@ -12,7 +12,9 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-.tran 0.5n 10u
+* the loop benches' solver settings, see pipquietclock/loop.py
+.options reltol=2e-4 gmin=1e-11 abstol=1e-9
+.tran 0.4n 10u
 
 .control
 set num_threads=1

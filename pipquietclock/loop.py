@@ -26,12 +26,13 @@ SETTLE_PCT = 0.02
 # one run at the centre code finds the code, because the steps are linear in R
 SEARCH_STOP = 5.7e-6
 
-# time step and solver options of each attempt; a stall meets the same point for any step,
-# and a looser current tolerance or a larger junction gmin carried runs past it
+# time step and solver options of each attempt. The SG13G2 device models can fail their own
+# convergence test at a clock edge at any time step; a current tolerance of 1 nA carried those
+# points, and these options keep the locked frequency within 0.003% of a run at reltol 2e-5
 ATTEMPTS = (
-    (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10"),
     (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9"),
-    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 vntol=1e-5"),
+    (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9"),
+    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5"),
 )
 
 
