@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pipquietclock was reviewed before any circuit existed, by hand calculation from the plan and the PDK's model files, in passes that were given only the requirements and the plan. A second review of the plan added cases R2-1 and R2-2. Each finding below has a failing case, a fix, and the test or run that covers it. Where the covering part is not built yet, the finding is listed in ``signoff/pending`` under its own key.
+The plan of pipquietclock was reviewed before any circuit existed, by hand calculation from the plan and the PDK's model files, in passes that were given only the requirements and the plan. A second review of the plan added cases R2-1 and R2-2, and a review of the first loop as landed, with its netlists, benches, CI record and timing runs, added RL1 to RL9. Each finding below has a failing case, a fix, and the test or run that covers it. Where the covering part is not built yet, the finding is listed in ``signoff/pending`` under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR10
      - serious
      - CI time. At 5 s of CPU per simulated microsecond the ``trimmed`` bench takes about 9 minutes a corner.
-     - ``trimmed`` runs one phased transient after a search of at most four short runs. The rate measured on the first loop was 71 s a microsecond at a 0.1 ns step and 43 s at 1 ns, so the benches were shortened (1 ns step, 12 us lock phase, 7.2 us search runs).
+     - ``trimmed`` runs one phased transient after a single search run at code 15, which gives the code because the steps are linear. The rate measured on the first loop was 71 s a microsecond at a 0.1 ns step, and the later cuts are under RL1.
      - CPU time of every bench in the closing note of each change. The CI run does not fit in 30 minutes at this rate (listed as pending under ``ci_time``).
    * - R2-1
      - serious
@@ -72,3 +72,48 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - Duty cycle of the ring clock. The integrator balances the average of the detector's sawtooth, but C_S removes a charge set by V_C at the end of its phase, so the two agree only near 50% duty. One point of duty moves the frequency by about 0.1%, and the restorer's trip point moves duty with supply.
      - pqc_scdet clocks its phases from the ring clock divided by two, which has 50% duty whatever the ring's duty. C_S and C_H are doubled (1 pF and 10 pF) to keep the loop equation, and R_z is matched to the detector pole at half the clock rate.
      - Row ``scdet_duty_shift`` (``scdet`` bench at 40 and 60% ring duty) at every corner, and row ``supply_shift``.
+   * - RL1
+     - serious
+     - CI cost. The first loop's clean-clone CI run took 259 CPU-minutes (50.5 minutes on 8 cores), which a 2-core machine cannot finish in two hours. The loop cost about 30 s of CPU a simulated microsecond alone, and the trimmed bench simulated 56.5 us at seven points.
+     - One search run at code 15, the sim bench cut to 10 us, the stretch row on its own short bench (``tempco``), and device counts cut in the tap selector, the detector's divider and non-overlap logic and the VCO's restorer. The loop benches run at a 0.4 ns step with a 1 nA current tolerance, which moved the locked frequency by 0.003% from a run at reltol 2e-5.
+     - The CPU time of every bench in the closing note. The CI run is still over 120 CPU-minutes (listed as pending under ``ci_time``).
+   * - RL2
+     - serious
+     - Settling inside the phased run. At tt the loop is still 0.1% high 6 to 8 us after enable, at ss and ff the parted zero and pole leave a tail of about 1.3 us, and a supply window cut to 2.5 us reads 0.1 to 0.3% off.
+     - Each window that the ``trimmed`` and ``tempco`` benches read must agree within 0.02% with the 0.5 us before it, or the bench fails. The lock phase is 12 us, each supply is held 4 us after its 0.5 us ramp, and the trim step is read 6 us after it.
+     - The benches' own settling check (``settle_*_pct`` in their logs) at every corner and at both stretch temperatures.
+   * - RL3
+     - serious
+     - Mirror ratio. I_SC/I_R has a mismatch sigma of 0.46% (40 samples of pqc_bias at tt), whose 3 sigma of 1.4% sits on every part and is removed by no per-corner trim.
+     - Longer mirror units at the same width, or an exchange of the two outputs every detector cycle, for a budget of 0.2% sigma.
+     - Not built yet (listed as pending under ``review_mirror_ratio``).
+   * - RL4
+     - serious
+     - Trim selector. The tree of 134 transmission-gate devices was half the loop's devices, and binary segments shorted by switches would put one step of switch resistance into the reference current.
+     - Two ranks of single NMOS switches that carry no current, driven by static NOR decoders, with five switches on at any code so that their gate current stays small (110 MOS in the cell).
+     - Rows ``rtrim_step_min``, ``rtrim_step_max`` and ``rtrim_supply_change`` (``rtrim_codes`` bench, all 32 codes at 1.08 and 1.32 V) at every corner.
+   * - RL5
+     - serious
+     - Corners without a figure. The phased run stalled at ff_hot on every solver attempt, always on a flip of the VCO's level restorer, whose comparator output reached only about 0.77 V and left the next inverter ratioed with static current.
+     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip, and 5 fF wire loads on its four internal nodes carried the runs past them.
+     - Row ``vco_restorer_static`` at every corner, and every loop row printing a figure at all five corners.
+   * - RL6
+     - moderate
+     - Start. After enable the frequency first falls to 12.8 MHz and then rises to 21.5 MHz before it settles, although VCTRL starts at vpre.
+     - The node that moves first is to be found, and the start kept within 30% of 16 MHz.
+     - The ``trimmed`` bench prints the largest excursion from 16 MHz during the lock phase (``start_excursion_pct``). The cause is not found yet (listed as pending under ``review_start_excursion``).
+   * - RL7
+     - moderate
+     - Planted bias fault and the model. The model reads the faulty mirror ratio from the bias block's run, so it agrees with the faulty loop and a fault on model_agreement is never caught.
+     - The model bench prints its own frequency at code 15 from block runs alone, held by a row at tt, and the bias fault gets a second entry on that row.
+     - Not built yet, it comes with the model (listed as pending under ``review_model_code15``).
+   * - RL8
+     - moderate
+     - Schematics. The leaf cells are device lists typed out by a generator into grids of labelled symbols, from which no signal flow can be read.
+     - The schematics are drawn by placing devices by signal flow, with wires for local nets and labels for ports and long nets, and the generator goes.
+     - Not done yet (listed as pending under ``schematics_drawn``).
+   * - RL9
+     - serious
+     - The scdet bench's duty sweep set 5, 4 and 6% duty instead of 50, 40 and 60%, and its option line stood before ``reset``, which discards it.
+     - The duty is written as a fraction of one, the bench prints the duty measured on ck for each setting, and it sets no solver options of its own.
+     - Row ``scdet_duty_shift`` at every corner, with ``duty_meas_40_pct``, ``duty_meas_50_pct`` and ``duty_meas_60_pct`` in its log.

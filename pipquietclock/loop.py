@@ -27,12 +27,12 @@ SETTLE_PCT = 0.02
 SEARCH_STOP = 5.7e-6
 
 # time step and solver options of each attempt. The SG13G2 device models can fail their own
-# convergence test at a clock edge at any time step; a current tolerance of 1 nA carried those
-# points, and these options keep the locked frequency within 0.003% of a run at reltol 2e-5
+# convergence test at a clock edge; at tt the stalls fell on flips of the VCO's restorer every
+# few microseconds with gear integration, and trapezoidal integration carried the same deck
 ATTEMPTS = (
-    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9"),
-    (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9"),
-    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5"),
+    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap"),
+    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=gear"),
+    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear"),
 )
 
 
@@ -76,7 +76,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.path.join(root, 'spice', 'pqc_top.spice')}",
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
-        f".options {attempt[1]} method=gear rshunt=1e12 klu",
+        f".options {attempt[1]} rshunt=1e12 klu",
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),

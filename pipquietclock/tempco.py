@@ -5,8 +5,8 @@ import sys
 from . import loop, measure
 from .trim import TARGET_HZ
 
-LOCK_END = 9.2e-6
-HOLD = 3.5e-6
+LOCK_END = 12.0e-6
+HOLD = 4.0e-6
 
 
 def main():

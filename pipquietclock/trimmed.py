@@ -6,12 +6,12 @@ from . import loop, measure
 from .trim import TARGET_HZ, step_toward_centre
 
 # phased transient, in seconds
-LOCK_END = 9.2e-6
+LOCK_END = 12.0e-6
 RIPPLE_TIME = 5.0e-6
 RIPPLE_PERIOD = 1.0e-6
 RIPPLE_PP = 0.030
-HOLD = 3.5e-6
-STEP_SETTLE = 5.0e-6
+HOLD = 4.0e-6
+STEP_SETTLE = 9.0e-6
 
 
 def timeline(corner_vdd):

@@ -96,7 +96,31 @@ C {lab_pin.sym} 720 960 0 1 {name=l52 lab=vdd}
 T {cascode} 760 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1120 0 0 {name=MOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 1150 0 1 {name=l53 lab=gp}
-C {lab_pin.sym} 680 1120 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 680 1120 0 0 {name=l54 lab=enh}
 C {lab_pin.sym} 720 1090 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 720 1120 0 1 {name=l56 lab=vdd}
 T {mirrors off while en is low} 760 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MEIP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 30 0 1 {name=l57 lab=enb}
+C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 1420 -30 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1420 0 0 1 {name=l60 lab=vdd}
+T {input inverter, narrow and long, so an en high below vdd draws little} 1460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MEIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 130 0 1 {name=l61 lab=enb}
+C {lab_pin.sym} 1380 160 0 0 {name=l62 lab=en}
+C {lab_pin.sym} 1420 190 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1420 160 0 1 {name=l64 lab=vss}
+T {input inverter} 1460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 350 0 1 {name=l65 lab=enh}
+C {lab_pin.sym} 1380 320 0 0 {name=l66 lab=enb}
+C {lab_pin.sym} 1420 290 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1420 320 0 1 {name=l68 lab=vdd}
+T {en restored to the full rail for the pmos switches at vdd} 1460 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 450 0 1 {name=l69 lab=enh}
+C {lab_pin.sym} 1380 480 0 0 {name=l70 lab=enb}
+C {lab_pin.sym} 1420 510 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1420 480 0 1 {name=l72 lab=vss}
+T {en restored to the full rail for the pmos switches at vdd} 1460 470 0 0 0.2 0.2 {}

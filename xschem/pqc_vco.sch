@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 1120 0 1 {name=l30 lab=b}
 T {cascode keeps vdd off the rail current} 60 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 30 0 1 {name=l31 lab=gp}
-C {lab_pin.sym} 680 0 0 0 {name=l32 lab=en}
+C {lab_pin.sym} 680 0 0 0 {name=l32 lab=enh}
 C {lab_pin.sym} 720 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l34 lab=vdd}
 T {source off while en is low} 760 -10 0 0 0.2 0.2 {}
@@ -69,181 +69,221 @@ C {sg13g2_pr/cap_cpara.sym} 700 320 0 0 {name=CWR model=cparasitic spiceprefix=X
 C {lab_pin.sym} 700 290 0 1 {name=l37 lab=vr}
 C {lab_pin.sym} 700 350 0 1 {name=l38 lab=vss}
 T {rail routing} 760 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MR1PA model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 510 0 1 {name=l39 lab=n1}
-C {lab_pin.sym} 680 480 0 0 {name=l40 lab=n5}
-C {lab_pin.sym} 720 450 0 1 {name=l41 lab=vr}
-C {lab_pin.sym} 720 480 0 1 {name=l42 lab=vr}
-T {ring stage} 760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 640 0 0 {name=MR1PB model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 670 0 1 {name=l43 lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MEIP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 510 0 1 {name=l39 lab=enb}
+C {lab_pin.sym} 680 480 0 0 {name=l40 lab=en}
+C {lab_pin.sym} 720 450 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 720 480 0 1 {name=l42 lab=vdd}
+T {input inverter, narrow and long, so an en high below vdd draws little} 760 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 640 0 0 {name=MEIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 610 0 1 {name=l43 lab=enb}
 C {lab_pin.sym} 680 640 0 0 {name=l44 lab=en}
-C {lab_pin.sym} 720 610 0 1 {name=l45 lab=vr}
-C {lab_pin.sym} 720 640 0 1 {name=l46 lab=vr}
-T {nand input for en, in the rail well so that n1 never forward-biases it} 760 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MR1NA model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 770 0 1 {name=l47 lab=n1}
-C {lab_pin.sym} 680 800 0 0 {name=l48 lab=n5}
-C {lab_pin.sym} 720 830 0 1 {name=l49 lab=m1}
-C {lab_pin.sym} 720 800 0 1 {name=l50 lab=vss}
-T {series stack, twice the stage width} 760 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 960 0 0 {name=MR1NB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 930 0 1 {name=l51 lab=m1}
-C {lab_pin.sym} 680 960 0 0 {name=l52 lab=vr}
-C {lab_pin.sym} 720 990 0 1 {name=l53 lab=m0}
+C {lab_pin.sym} 720 670 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 720 640 0 1 {name=l46 lab=vss}
+T {input inverter} 760 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 830 0 1 {name=l47 lab=enh}
+C {lab_pin.sym} 680 800 0 0 {name=l48 lab=enb}
+C {lab_pin.sym} 720 770 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 720 800 0 1 {name=l50 lab=vdd}
+T {en restored to the full rail for the pmos switches at vdd} 760 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 960 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 930 0 1 {name=l51 lab=enh}
+C {lab_pin.sym} 680 960 0 0 {name=l52 lab=enb}
+C {lab_pin.sym} 720 990 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 720 960 0 1 {name=l54 lab=vss}
-T {gated by the rail, off while en is low because the source is off; it slows the ring at a low rail and widens the range} 760 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1120 0 0 {name=MR1NE model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 1090 0 1 {name=l55 lab=m0}
-C {lab_pin.sym} 680 1120 0 0 {name=l56 lab=en}
-C {lab_pin.sym} 720 1150 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 720 1120 0 1 {name=l58 lab=vss}
-T {nand input for en, wide so that it adds no delay} 760 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MR2P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 30 0 1 {name=l59 lab=n2}
-C {lab_pin.sym} 1380 0 0 0 {name=l60 lab=n1}
+T {en restored to the full rail for the pmos switches at vdd} 760 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1120 0 0 {name=MR1PA model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 1150 0 1 {name=l55 lab=n1}
+C {lab_pin.sym} 680 1120 0 0 {name=l56 lab=n5}
+C {lab_pin.sym} 720 1090 0 1 {name=l57 lab=vr}
+C {lab_pin.sym} 720 1120 0 1 {name=l58 lab=vr}
+T {ring stage} 760 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MR1PB model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 30 0 1 {name=l59 lab=n1}
+C {lab_pin.sym} 1380 0 0 0 {name=l60 lab=en}
 C {lab_pin.sym} 1420 -30 0 1 {name=l61 lab=vr}
 C {lab_pin.sym} 1420 0 0 1 {name=l62 lab=vr}
-T {ring stage} 1460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MR2N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 130 0 1 {name=l63 lab=n2}
-C {lab_pin.sym} 1380 160 0 0 {name=l64 lab=n1}
-C {lab_pin.sym} 1420 190 0 1 {name=l65 lab=vss}
+T {nand input for en, in the rail well so that n1 never forward-biases it} 1460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MR1NA model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 130 0 1 {name=l63 lab=n1}
+C {lab_pin.sym} 1380 160 0 0 {name=l64 lab=n5}
+C {lab_pin.sym} 1420 190 0 1 {name=l65 lab=m1}
 C {lab_pin.sym} 1420 160 0 1 {name=l66 lab=vss}
-T {ring stage} 1460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MR3P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 350 0 1 {name=l67 lab=n3}
-C {lab_pin.sym} 1380 320 0 0 {name=l68 lab=n2}
-C {lab_pin.sym} 1420 290 0 1 {name=l69 lab=vr}
-C {lab_pin.sym} 1420 320 0 1 {name=l70 lab=vr}
-T {ring stage} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MR3N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 450 0 1 {name=l71 lab=n3}
-C {lab_pin.sym} 1380 480 0 0 {name=l72 lab=n2}
+T {series stack, twice the stage width} 1460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=MR1NB model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 290 0 1 {name=l67 lab=m1}
+C {lab_pin.sym} 1380 320 0 0 {name=l68 lab=vr}
+C {lab_pin.sym} 1420 350 0 1 {name=l69 lab=m0}
+C {lab_pin.sym} 1420 320 0 1 {name=l70 lab=vss}
+T {gated by the rail, off while en is low because the source is off; it slows the ring at a low rail and widens the range} 1460 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MR1NE model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 450 0 1 {name=l71 lab=m0}
+C {lab_pin.sym} 1380 480 0 0 {name=l72 lab=en}
 C {lab_pin.sym} 1420 510 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1420 480 0 1 {name=l74 lab=vss}
-T {ring stage} 1460 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MR4P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 670 0 1 {name=l75 lab=n4}
-C {lab_pin.sym} 1380 640 0 0 {name=l76 lab=n3}
+T {nand input for en, wide so that it adds no delay} 1460 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MR2P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 670 0 1 {name=l75 lab=n2}
+C {lab_pin.sym} 1380 640 0 0 {name=l76 lab=n1}
 C {lab_pin.sym} 1420 610 0 1 {name=l77 lab=vr}
 C {lab_pin.sym} 1420 640 0 1 {name=l78 lab=vr}
 T {ring stage} 1460 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MR4N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 770 0 1 {name=l79 lab=n4}
-C {lab_pin.sym} 1380 800 0 0 {name=l80 lab=n3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MR2N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 770 0 1 {name=l79 lab=n2}
+C {lab_pin.sym} 1380 800 0 0 {name=l80 lab=n1}
 C {lab_pin.sym} 1420 830 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1420 800 0 1 {name=l82 lab=vss}
 T {ring stage} 1460 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MR5P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 990 0 1 {name=l83 lab=n5}
-C {lab_pin.sym} 1380 960 0 0 {name=l84 lab=n4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MR3P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 990 0 1 {name=l83 lab=n3}
+C {lab_pin.sym} 1380 960 0 0 {name=l84 lab=n2}
 C {lab_pin.sym} 1420 930 0 1 {name=l85 lab=vr}
 C {lab_pin.sym} 1420 960 0 1 {name=l86 lab=vr}
 T {ring stage} 1460 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1120 0 0 {name=MR5N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1420 1090 0 1 {name=l87 lab=n5}
-C {lab_pin.sym} 1380 1120 0 0 {name=l88 lab=n4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1120 0 0 {name=MR3N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1090 0 1 {name=l87 lab=n3}
+C {lab_pin.sym} 1380 1120 0 0 {name=l88 lab=n2}
 C {lab_pin.sym} 1420 1150 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1420 1120 0 1 {name=l90 lab=vss}
 T {ring stage} 1460 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MC1N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 -30 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 2080 0 0 0 {name=l92 lab=n1}
-C {lab_pin.sym} 2120 30 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l94 lab=vss}
-T {charge per swing follows the overdrive, so f/I tracks the corners} 2160 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MC2N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 130 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2080 160 0 0 {name=l96 lab=n2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MR4P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 30 0 1 {name=l91 lab=n4}
+C {lab_pin.sym} 2080 0 0 0 {name=l92 lab=n3}
+C {lab_pin.sym} 2120 -30 0 1 {name=l93 lab=vr}
+C {lab_pin.sym} 2120 0 0 1 {name=l94 lab=vr}
+T {ring stage} 2160 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 160 0 0 {name=MR4N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 130 0 1 {name=l95 lab=n4}
+C {lab_pin.sym} 2080 160 0 0 {name=l96 lab=n3}
 C {lab_pin.sym} 2120 190 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2120 160 0 1 {name=l98 lab=vss}
-T {node load} 2160 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MC3N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 290 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 2080 320 0 0 {name=l100 lab=n3}
-C {lab_pin.sym} 2120 350 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 2120 320 0 1 {name=l102 lab=vss}
-T {node load} 2160 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=MC4N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 450 0 1 {name=l103 lab=vss}
+T {ring stage} 2160 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=MR5P model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 350 0 1 {name=l99 lab=n5}
+C {lab_pin.sym} 2080 320 0 0 {name=l100 lab=n4}
+C {lab_pin.sym} 2120 290 0 1 {name=l101 lab=vr}
+C {lab_pin.sym} 2120 320 0 1 {name=l102 lab=vr}
+T {ring stage} 2160 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=MR5N model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 450 0 1 {name=l103 lab=n5}
 C {lab_pin.sym} 2080 480 0 0 {name=l104 lab=n4}
 C {lab_pin.sym} 2120 510 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 2120 480 0 1 {name=l106 lab=vss}
-T {node load} 2160 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MC5N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {ring stage} 2160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MC1N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 610 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 2080 640 0 0 {name=l108 lab=n5}
+C {lab_pin.sym} 2080 640 0 0 {name=l108 lab=n1}
 C {lab_pin.sym} 2120 670 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2120 640 0 1 {name=l110 lab=vss}
-T {node load} 2160 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MLCP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 830 0 1 {name=l111 lab=n2b}
+T {charge per swing follows the overdrive, so f/I tracks the corners} 2160 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MC2N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 770 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 2080 800 0 0 {name=l112 lab=n2}
-C {lab_pin.sym} 2120 770 0 1 {name=l113 lab=vr}
-C {lab_pin.sym} 2120 800 0 1 {name=l114 lab=vr}
-T {local complement of n2} 2160 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MLCN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 930 0 1 {name=l115 lab=n2b}
-C {lab_pin.sym} 2080 960 0 0 {name=l116 lab=n2}
+C {lab_pin.sym} 2120 830 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=l114 lab=vss}
+T {node load} 2160 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MC3N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 930 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2080 960 0 0 {name=l116 lab=n3}
 C {lab_pin.sym} 2120 990 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2120 960 0 1 {name=l118 lab=vss}
-T {local complement of n2} 2160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1120 0 0 {name=MLSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1150 0 1 {name=l119 lab=lp}
-C {lab_pin.sym} 2080 1120 0 0 {name=l120 lab=gp}
-C {lab_pin.sym} 2120 1090 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 2120 1120 0 1 {name=l122 lab=vdd}
-T {a quarter of the input branch, so the inputs win at any rail} 2160 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MLSQ model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 30 0 1 {name=l123 lab=lq}
-C {lab_pin.sym} 2780 0 0 0 {name=l124 lab=gp}
-C {lab_pin.sym} 2820 -30 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=vdd}
-T {one limit a side, because a shared one collapses and holds both outputs low} 2860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=MLPP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 190 0 1 {name=l127 lab=p}
-C {lab_pin.sym} 2780 160 0 0 {name=l128 lab=q}
-C {lab_pin.sym} 2820 130 0 1 {name=l129 lab=lp}
-C {lab_pin.sym} 2820 160 0 1 {name=l130 lab=lp}
-T {cross-coupled pull-up} 2860 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 320 0 0 {name=MLPQ model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 350 0 1 {name=l131 lab=q}
-C {lab_pin.sym} 2780 320 0 0 {name=l132 lab=p}
-C {lab_pin.sym} 2820 290 0 1 {name=l133 lab=lq}
-C {lab_pin.sym} 2820 320 0 1 {name=l134 lab=lq}
-T {cross-coupled pull-up} 2860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 480 0 0 {name=MLNP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 450 0 1 {name=l135 lab=p}
-C {lab_pin.sym} 2780 480 0 0 {name=l136 lab=n2}
-C {lab_pin.sym} 2820 510 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 2820 480 0 1 {name=l138 lab=vss}
-T {driven by the slow ring node, its late edge matches the complement's delay} 2860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 640 0 0 {name=MLNQ model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 610 0 1 {name=l139 lab=q}
-C {lab_pin.sym} 2780 640 0 0 {name=l140 lab=n2b}
-C {lab_pin.sym} 2820 670 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 2820 640 0 1 {name=l142 lab=vss}
-T {driven by the complement} 2860 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MLE model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {node load} 2160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1120 0 0 {name=MC4N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 1090 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2080 1120 0 0 {name=l120 lab=n4}
+C {lab_pin.sym} 2120 1150 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 2120 1120 0 1 {name=l122 lab=vss}
+T {node load} 2160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MC5N model=sg13_lv_nmos spiceprefix=X w=10u l=4u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 -30 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 2780 0 0 0 {name=l124 lab=n5}
+C {lab_pin.sym} 2820 30 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=vss}
+T {node load} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=MLCP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 190 0 1 {name=l127 lab=n2b}
+C {lab_pin.sym} 2780 160 0 0 {name=l128 lab=n2}
+C {lab_pin.sym} 2820 130 0 1 {name=l129 lab=vr}
+C {lab_pin.sym} 2820 160 0 1 {name=l130 lab=vr}
+T {local complement of n2} 2860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 320 0 0 {name=MLCN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 290 0 1 {name=l131 lab=n2b}
+C {lab_pin.sym} 2780 320 0 0 {name=l132 lab=n2}
+C {lab_pin.sym} 2820 350 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 2820 320 0 1 {name=l134 lab=vss}
+T {local complement of n2} 2860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 480 0 0 {name=MLSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 510 0 1 {name=l135 lab=lp}
+C {lab_pin.sym} 2780 480 0 0 {name=l136 lab=gp}
+C {lab_pin.sym} 2820 450 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 2820 480 0 1 {name=l138 lab=vdd}
+T {a quarter of the input branch, so the inputs win at any rail} 2860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 640 0 0 {name=MLSQ model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 670 0 1 {name=l139 lab=lq}
+C {lab_pin.sym} 2780 640 0 0 {name=l140 lab=gp}
+C {lab_pin.sym} 2820 610 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 2820 640 0 1 {name=l142 lab=vdd}
+T {one limit a side, because a shared one collapses and holds both outputs low} 2860 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MLPP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 830 0 1 {name=l143 lab=p}
-C {lab_pin.sym} 2780 800 0 0 {name=l144 lab=en}
-C {lab_pin.sym} 2820 770 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 2820 800 0 1 {name=l146 lab=vdd}
-T {holds ck low while en is low} 2860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=MOP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 990 0 1 {name=l147 lab=ck}
+C {lab_pin.sym} 2780 800 0 0 {name=l144 lab=q}
+C {lab_pin.sym} 2820 770 0 1 {name=l145 lab=lp}
+C {lab_pin.sym} 2820 800 0 1 {name=l146 lab=lp}
+T {cross-coupled pull-up} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=MLPQ model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 990 0 1 {name=l147 lab=q}
 C {lab_pin.sym} 2780 960 0 0 {name=l148 lab=p}
-C {lab_pin.sym} 2820 930 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 2820 960 0 1 {name=l150 lab=vdd}
-T {output inverter, drives pqc_buf and the detector} 2860 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1120 0 0 {name=MON model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2820 1090 0 1 {name=l151 lab=ck}
-C {lab_pin.sym} 2780 1120 0 0 {name=l152 lab=p}
+C {lab_pin.sym} 2820 930 0 1 {name=l149 lab=lq}
+C {lab_pin.sym} 2820 960 0 1 {name=l150 lab=lq}
+T {cross-coupled pull-up} 2860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1120 0 0 {name=MLNP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 1090 0 1 {name=l151 lab=p}
+C {lab_pin.sym} 2780 1120 0 0 {name=l152 lab=n2}
 C {lab_pin.sym} 2820 1150 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 2820 1120 0 1 {name=l154 lab=vss}
-T {output inverter} 2860 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=CWC model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 3500 -30 0 1 {name=l155 lab=ck}
-C {lab_pin.sym} 3500 30 0 1 {name=l156 lab=vss}
-T {clock routing} 3560 -10 0 0 0.2 0.2 {}
+T {driven by the slow ring node, its late edge matches the complement's delay} 2860 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MLNQ model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3520 -30 0 1 {name=l155 lab=q}
+C {lab_pin.sym} 3480 0 0 0 {name=l156 lab=n2b}
+C {lab_pin.sym} 3520 30 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 3520 0 0 1 {name=l158 lab=vss}
+T {driven by the complement} 3560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 160 0 0 {name=MLE model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3520 190 0 1 {name=l159 lab=p}
+C {lab_pin.sym} 3480 160 0 0 {name=l160 lab=enh}
+C {lab_pin.sym} 3520 130 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 3520 160 0 1 {name=l162 lab=vdd}
+T {holds ck low while en is low} 3560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 320 0 0 {name=MOP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3520 350 0 1 {name=l163 lab=ck}
+C {lab_pin.sym} 3480 320 0 0 {name=l164 lab=p}
+C {lab_pin.sym} 3520 290 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 3520 320 0 1 {name=l166 lab=vdd}
+T {output inverter, drives pqc_buf and the detector} 3560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 0 {name=MON model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3520 450 0 1 {name=l167 lab=ck}
+C {lab_pin.sym} 3480 480 0 0 {name=l168 lab=p}
+C {lab_pin.sym} 3520 510 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 3520 480 0 1 {name=l170 lab=vss}
+T {output inverter} 3560 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 640 0 0 {name=CWC model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 3500 610 0 1 {name=l171 lab=ck}
+C {lab_pin.sym} 3500 670 0 1 {name=l172 lab=vss}
+T {clock routing} 3560 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 800 0 0 {name=CWP model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3500 770 0 1 {name=l173 lab=p}
+C {lab_pin.sym} 3500 830 0 1 {name=l174 lab=vss}
+T {latch wiring and the output inverter's gate} 3560 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 960 0 0 {name=CWQ model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3500 930 0 1 {name=l175 lab=q}
+C {lab_pin.sym} 3500 990 0 1 {name=l176 lab=vss}
+T {latch wiring} 3560 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1120 0 0 {name=CWLP model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3500 1090 0 1 {name=l177 lab=lp}
+C {lab_pin.sym} 3500 1150 0 1 {name=l178 lab=vss}
+T {limit to pull-up, with its well} 3560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 0 0 0 {name=CWLQ model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 4200 -30 0 1 {name=l179 lab=lq}
+C {lab_pin.sym} 4200 30 0 1 {name=l180 lab=vss}
+T {limit to pull-up, with its well} 4260 -10 0 0 0.2 0.2 {}

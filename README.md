@@ -21,11 +21,11 @@ The bias current cancels, and the supply cancels to first order because both mir
 | Cell | Contents |
 |---|---|
 | pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC, sink for the amplifier bias |
-| pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, five-level transmission-gate tree |
-| pqc_scdet | divide-by-two, non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
+| pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, two ranks of NMOS selector switches driven by static NOR decoders of the trim bits |
+| pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
 | pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror |
 | pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
-| pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer |
+| pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, cross-coupled latch with current-limited pull-ups that restores full swing |
 | pqc_buf | tapered inverters for the 100 fF load |
 
 The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/schgen.py` from the device list beside it (`xschem/NAME.cell`, one device a line with the reason for its size), and both files are committed. The device list of the trim string is itself typed out by `tools/rtrim_cell.py`, because it repeats one unit and one switch. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
@@ -35,7 +35,7 @@ The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/s
 | Quantity | Value | Note |
 |---|---|---|
 | I_R, I_SC | 2.8 uA each | five units each of one PMOS array, cascoded |
-| R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient, tree of 1.2 um transmission gates |
+| R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient; four tap switches and one group switch on at any code |
 | C_S, C_H | 1 pF, 10 pF | the detector runs from the ring clock divided by two, so its phases have 50% duty |
 | C_R | 10 pF on the tap | gives the reference the detector's pole, for the start and for trim steps |
 | Amplifier | I0 = 1 uA, K = 3, Gm0 8.7 uS at tt, A0 68 dB | 3.5 uA with its bias and turnaround mirror |
@@ -79,10 +79,10 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ## Known limitations
 
-- The loop transient costs about 40 s of CPU for each simulated microsecond, so the trimmed bench takes 23 to 43 minutes a corner and the CI run took 50.5 minutes on 8 cores.
-- ngspice's transient can stall ("timestep too small") at points that the SG13G2 device models reach during ring edges. The trimmed bench repeats a stalled run with other solver options, up to three times, and says so in its log. A corner whose attempts all stall gives no figure and is listed in `signoff/pending`.
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 40.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (see `signoff/pending`, ci_time).
+- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, where the SG13G2 device models fail their own convergence test. The loop benches start with trapezoidal integration and repeat a stalled run with gear integration, up to three attempts, and say so in their logs. The sim deck makes one attempt, because signoff reads a stall in its log as a failed run.
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
-- The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet.
+- The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet, and the leaf schematics are still typed out from device lists.
 
 ## Use
 

@@ -1,3 +1,15 @@
 # Loop transient CPU rate
 
 The first loop transient at tt (18.2 us from enable, 0.1 ns time step) took 21.5 minutes of one core, about 71 s of CPU for each simulated microsecond against a plan of 5 s. The netlist holds 293 PSP transistors, 134 of them in the trim string's tree, and each Newton iteration costs about 2 ms of device evaluation, while the matrix solve is under 3% of the time. The ring, the restorer, the buffer and the detector's divider and phases give about 5,000 accepted time points per microsecond, and about a third of the attempted points are rejected. A 1 ns step brought the rate to about 43 s/us, and neither the default tolerance (it stalls at the enable edge), trapezoidal integration, a larger trtol nor more iterations per point gained more than 10%. The benches were shortened instead: a 1 ns step, a 12 us lock phase, 4.5 us supply holds, 7.2 us search runs and a 6 us trim-step settle. The trimmed bench then simulates 50 to 65 us a corner, about 35 to 45 minutes of one core, and the whole CI run took 50.5 minutes on 8 cores instead of 30 (the clean-clone run of the first loop that landed, with solver retries).
+
+## Rates after the cell changes
+
+The figures below are from the machine that ran this project's CI at the time (AMD EPYC at 2 GHz, 8 cores), with the loop benches' first attempt (0.4 ns, reltol 2e-4, gmin 1e-11, abstol 1e-9), schematic netlists.
+
+| Run | Load | CPU per simulated us |
+|---|---|---|
+| sim deck at tt, 1.2 to 3.2 us after the start | alone | 32 s |
+| sim deck at tt, to 6.8 us, with solver options changed one at a time | seven runs at once | 42 s |
+| trimmed bench at ff_hot, 37.7 us in all (search and phased run) | one other run at once | 40 s |
+
+The loop takes about 3,900 accepted time points per simulated microsecond, at about 8 ms each. A profile of 1.5 us at tt with perf put 60% of the time in the PSP model, another 20% in the maths library that it calls, 15% in ngspice itself and 1.5% in the resistor model, so the cost follows the MOS count. The loop has 253 MOS devices: 110 in pqc_rtrim (74 of them in its static decoders), 45 in pqc_ota, 41 in pqc_vco, 31 in pqc_scdet, 16 in pqc_bias, 6 in pqc_filter and 4 in pqc_buf. Earlier records of the loop's rate (16 to 30 s per microsecond) came from runs whose machine and load were not written down, so rates are compared only within one table.

@@ -7,3 +7,5 @@ With the new level restorer the tt search stalled the same way at 0.84 us. VDD h
 The logs showed that ngspice used its SPARSE 1.3 solver by default. With the KLU solver (option klu) the decks that had stalled at 0.6 us and at 3.39 us both ran through, and 30% faster, so every deck now runs with KLU. The scdet bench still stalled at ss_cold with KLU (node ck, 6.46 us at 50% duty).
 
 At ff the phased run stalled with KLU too, at 6.67 us and, on the retry, at exactly 1.31135 us with every step and integration setting tried, so the stall is met at a physical event in the waveform and not at a step size. A junction gmin of 1e-11 S or a current tolerance (abstol) of 1e-9 A carried that run past it. The trimmed bench now runs with gmin=1e-11 and abstol=1e-10 from its first attempt and makes up to three attempts with other steps and tolerances. An abstol of 1e-10 A is 0.01 mV of amplifier input at 8.7 uS, so it moves no figure measurably. The scdet bench runs with the same two options.
+
+With the latch restorer the stalls moved but stayed on the restorer. The sim deck at tt (0.4 ns, reltol 2e-4, gmin 1e-11, abstol 1e-9) stopped at 6.5676 us, and the same deck at reltol 1e-4 at 0.745 us. In both runs the last steps were 100 to 250 ps long and the nodes that moved were the latch output p rising through 0.7 V, the limited sources lp and lq of its pull-ups, and ck falling. The reltol 1e-4 deck stopped at the same time point with the SPARSE solver, and the first deck with itl4 = 100 and with vntol = 1e-5, so neither the linear solver nor the iteration count is at fault. A wire load of 5 fF on each of p, q, lp and lq carried both decks past those points (as did trapezoidal integration), so the latch's four internal nodes now carry that load, which stands for their wiring and the pull-ups' wells.
