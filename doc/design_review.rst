@@ -80,7 +80,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL2
      - serious
      - Settling inside the phased run. At tt the loop is still 0.1% high 6 to 8 us after enable, at ss and ff the parted zero and pole leave a tail of about 1.3 us, and a supply window cut to 2.5 us reads 0.1 to 0.3% off.
-     - Each window that the ``trimmed`` and ``tempco`` benches read must agree within 0.02% with the 0.5 us before it, or the bench fails. The lock phase is 12 us, each supply is held 4 us after its 0.5 us ramp, and the trim step is read 6 us after it.
+     - Each window that the ``trimmed`` and ``tempco`` benches read must agree within 0.02% with the 0.5 us before it, or the bench fails. The lock phase is 12 us, each supply is held 6 us after its 0.5 us ramp, and the trim step is read 9 us after it.
      - The benches' own settling check (``settle_*_pct`` in their logs) at every corner and at both stretch temperatures.
    * - RL3
      - serious
@@ -95,7 +95,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL5
      - serious
      - Corners without a figure. The phased run stalled at ff_hot on every solver attempt, always on a flip of the VCO's level restorer, whose comparator output reached only about 0.77 V and left the next inverter ratioed with static current.
-     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip, and 5 fF wire loads on its four internal nodes carried the runs past them.
+     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip at tt with gear integration, with or without 5 fF wire loads on its four internal nodes. Trapezoidal integration ran the same sim deck through and agrees with a gear run at a 0.25 ns step within 0.001%, so the loop benches start with it and fall back to gear.
      - Row ``vco_restorer_static`` at every corner, and every loop row printing a figure at all five corners.
    * - RL6
      - moderate

@@ -6,7 +6,7 @@ from . import loop, measure
 from .trim import TARGET_HZ
 
 LOCK_END = 12.0e-6
-HOLD = 4.0e-6
+HOLD = 6.0e-6
 
 
 def main():

@@ -79,7 +79,7 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 40.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (see `signoff/pending`, ci_time).
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (see `signoff/pending`, ci_time).
 - ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, where the SG13G2 device models fail their own convergence test. The loop benches start with trapezoidal integration and repeat a stalled run with gear integration, up to three attempts, and say so in their logs. The sim deck makes one attempt, because signoff reads a stall in its log as a failed run.
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
 - The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet, and the leaf schematics are still typed out from device lists.
