@@ -75,7 +75,7 @@ The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at 
 
 ![Lock from enable](doc/lock_tt.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench writes (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency dips and overshoots once before it settles, while the bias mirrors and the amplifier start. The cause is not isolated yet, and lock within 1% still comes in under 4 us.
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles, while the bias mirrors and the amplifier start. The cause is not isolated yet (see `signoff/pending`), and lock within 1% comes at 3.3 us.
 
 ## Known limitations
 
