@@ -54,21 +54,21 @@ The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/s
 
 ## Results
 
-Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the CI run named in [doc/results.md](doc/results.md), which holds every row at every corner. Nothing is extracted yet, because no block is drawn. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the clean-clone CI run of commit c39aefb named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF FAIL, because the trimmed bench at ff ran past its 60-minute time-out after two stalled attempts. Nothing is extracted yet, because no block is drawn. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
-| function_typical | 15.52 to 16.48 MHz | 15.998 MHz (tt, code 15) | met |
-| supply_current | 200 uA | 42.0 uA (tt) | met |
-| locked_frequency | 3% | 0.84% (ss_cold, code 4) | met at tt, ss, ss_cold, ff; no figure at ff_hot (solver stall) |
-| supply_shift | 0.3% | 0.114% (tt) | met at four corners; no figure at ff_hot |
-| ripple | 2% | 1.22% (ss_cold) | met at four corners; no figure at ff_hot |
-| lock_time | 15 us | 4.29 us (ss) | met at four corners; no figure at ff_hot |
-| function (duty) | 40 to 60% | 48.99 to 51.21% | met at four corners; no figure at ff_hot |
-| stability (overshoot) | 20% | 16.8% (ff) | met at four corners; no figure at ff_hot |
-| ota_offset_sigma | 2 mV | 0.81 mV (tt, 40 samples) | met |
+| function_typical | 15.52 to 16.48 MHz | 16.017 MHz (tt, code 15) | met |
+| supply_current | 200 uA | 40.7 uA (tt) | met |
+| locked_frequency | 3% | 0.94% (ff_hot, code 30) | met at tt, ss, ss_cold, ff_hot; no figure at ff (the bench ran past its time-out) |
+| supply_shift | 0.3% | 0.050% (ff_hot) | met at four corners; no figure at ff |
+| ripple | 2% | 0.72% (ss_cold) | met at four corners; no figure at ff |
+| lock_time | 15 us | 4.65 us (ss_cold) | met at four corners; no figure at ff |
+| function (duty) | 40 to 60% | 48.65 to 50.77% | met at four corners; no figure at ff |
+| stability (overshoot) | 20% | 11.0% (ss_cold) | met at four corners; no figure at ff |
+| ota_offset_sigma | 2 mV | 1.05 mV (tt, 40 samples) | met |
 | ota_gm_flatness | 10% | 3.14% (ff_hot) | met |
-| temperature_stretch | 2% (stretch) | 0.43% (tt, 105 C) | met |
+| temperature_stretch | 2% (stretch) | 0.19% (tt, -40 C) | met |
 | model_agreement, jitter_stretch, logic rows | | | not built yet |
 
 The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
@@ -79,7 +79,7 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (see `signoff/pending`, ci_time).
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (278 CPU-minutes and 66 minutes on 8 cores in the last clean-clone run, see `signoff/pending`, ci_time). A corner whose first two attempts stall runs for over an hour, and the trimmed bench's time-out is 120 minutes.
 - ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, where the SG13G2 device models fail their own convergence test. The loop benches start with trapezoidal integration and repeat a stalled run with gear integration, up to three attempts, and say so in their logs. The sim deck makes one attempt, because signoff reads a stall in its log as a failed run.
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
 - The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet, and the leaf schematics are still typed out from device lists.
