@@ -11,3 +11,5 @@ At ff the phased run stalled with KLU too, at 6.67 us and, on the retry, at exac
 With the latch restorer the stalls moved but stayed on the restorer. The sim deck at tt (0.4 ns, reltol 2e-4, gmin 1e-11, abstol 1e-9) stopped at 6.5676 us, and the same deck at reltol 1e-4 at 0.745 us. In both runs the last steps were 100 to 250 ps long and the nodes that moved were the latch output p rising through 0.7 V, the limited sources lp and lq of its pull-ups, and ck falling. The reltol 1e-4 deck stopped at the same time point with the SPARSE solver, and the first deck with itl4 = 100 and with vntol = 1e-5, so neither the linear solver nor the iteration count is at fault. A wire load of 5 fF on each of p, q, lp and lq carried both decks past those points, and the latch's four internal nodes keep that load, which stands for their wiring and the pull-ups' wells. It did not cure the stall. With the load in place the sim deck at tt stopped at 6.3185 us on the same kind of flip (p at 0.69 V just below lp), a second attempt at 0.5 ns and reltol 1e-4 at 5.07 us, and only a third at 0.25 ns with vntol 10 uV ran to 10 us. Scratch runs of the 10 us sim deck at tt with one setting changed at a time gave these stalls: the pull-ups moved above their limits with every well at vdd (gear 5.82 us, trapezoidal 3.63 us, gear at reltol 1e-4 2.62 us), and abstol 1e-8 with the latch as drawn (3.19 us). Trapezoidal integration with the latch as drawn ran to 10 us, as it had run past 6.8 us before the load was added. The sim deck now runs trapezoidal integration at 0.4 ns, reltol 2e-4, gmin 1e-11 and abstol 1e-9, and gave 16.01714 MHz at tt against 16.0172 MHz from the completed gear run at 0.25 ns (0.0006% apart). The loop benches make that their first attempt and fall back to gear. signoff reads a stall line in a deck's log as a failed run even when a later attempt in the same deck completes, so the sim deck makes one attempt only. No minimal deck that shows the simulator at fault has been made, so no stall is listed as a tool row.
 
 In the two clean-clone CI runs of the rebuilt cells (commits ec37c00 and c39aefb) the stalls were repeatable: the same deck stopped at the same time in both runs. Trapezoidal integration ran the sim deck, trimmed at tt, both tempco runs and, with 4 us supply holds, the phased runs at ff and ff_hot through, but stopped in the search at ff (4.58 us) and in the phased runs at ss (0.66 us), at ss_cold (1.42 us) and, with 6 us holds, at ff (27.4 us) and ff_hot (35.9 us). Gear at 0.4 ns then ran the ff search and the ff_hot phased run through, and stopped at ss (24.8 us), ss_cold (18.3 us) and ff (16.9 us). Gear at 0.25 ns with reltol 1e-4 and vntol 10 uV ran every deck that reached it through (ss, ss_cold, and the tt sim deck), except ff in the second run, where the bench's 60-minute time-out stopped it first.
+
+The third attempt of the ff phased run from that CI run (gear, 0.25 ns), run again alone from its deck, ran through in 27.2 CPU-minutes. Read with the trimmed bench's measurement code it gave 0.0903% frequency error, 0.0727% supply shift, 0.570% ripple, 4.20 us lock, 50.45% duty and 16.8% overshoot, with every window settled within 0.0070%. These figures are from a scratch run, not from CI.
