@@ -24,6 +24,9 @@ x1 vdd vss en ck vc vref pqc_scdet
 * amplifier input gate
 cload vc 0 200f
 
+* gear at a 0.5 ns step stalled on a rising edge of ck at ff_hot (8.46 us) without these two
+.options gmin=1e-11 abstol=1e-10
+
 .control
 set num_threads=1
 let current = 2.8e-6
