@@ -13,17 +13,11 @@ temp_ss_cold := -40
 temp_ff := -40
 temp_ff_hot := 105
 
-.PHONY: all netlists schematics sim ripple ota-mc layout model test signoff clean check-args
+.PHONY: all netlists sim ripple ota-mc layout model test signoff clean check-args
 
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-# schematics are typed out from their device lists
-xschem/%.sch: xschem/%.cell tools/schgen.py
-	$(PYTHON) tools/schgen.py $<
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit
 build/xschem/%.spice: xschem/%.sch

@@ -101,7 +101,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - moderate
      - Start. After enable the frequency first falls to 12.8 MHz and then rises to 21.5 MHz before it settles, although VCTRL starts at vpre.
      - The node that moves first is to be found, and the start kept within 30% of 16 MHz.
-     - The ``trimmed`` bench prints the largest excursion from 16 MHz during the lock phase (``start_excursion_pct``). The cause is not found yet (listed as pending under ``review_start_excursion``).
+     - The ``trimmed`` bench prints the largest excursion from 16 MHz during the lock phase (``start_excursion_pct``). The node that moves first is the amplifier's PMOS cascode bias, which settles about 1 us after the NMOS one, so the output sinks and then sources a surge. The fix is not made yet (listed as pending under ``review_start_excursion``).
    * - RL7
      - moderate
      - Planted bias fault and the model. The model reads the faulty mirror ratio from the bias block's run, so it agrees with the faulty loop and a fault on model_agreement is never caught.
@@ -110,10 +110,10 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL8
      - moderate
      - Schematics. The leaf cells are device lists typed out by a generator into grids of labelled symbols, from which no signal flow can be read.
-     - The schematics are drawn by placing devices by signal flow, with wires for local nets and labels for ports and long nets, and the generator goes.
-     - Not done yet (listed as pending under ``schematics_drawn``).
+     - The seven schematics are drawn by placing devices by signal flow, with wires for local nets, labels for ports and long nets, vector instances for the trim string's repeated steps, switches and decoder lines, and the reason for each size beside its device. The generator and the device lists are gone.
+     - The netlists that xschem writes from the drawn schematics equal those of the generated ones device for device, and the planted faults patch the drawn schematics. Their pictures are in ``doc/schematics/``.
    * - RL9
      - serious
      - The scdet bench's duty sweep set 5, 4 and 6% duty instead of 50, 40 and 60%, and its option line stood before ``reset``, which discards it.
-     - The duty is written as a fraction of one, the bench prints the duty measured on ck for each setting, and it sets no solver options of its own.
+     - The duty is written as a fraction of one, and the bench prints the duty measured on ck for each setting. Its gmin and abstol stand in the netlist's options, which ``reset`` keeps, and carry all five corners through.
      - Row ``scdet_duty_shift`` at every corner, with ``duty_meas_40_pct``, ``duty_meas_50_pct`` and ``duty_meas_60_pct`` in its log.

@@ -28,7 +28,7 @@ The bias current cancels, and the supply cancels to first order because both mir
 | pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, cross-coupled latch with current-limited pull-ups that restores full swing |
 | pqc_buf | tapered inverters for the 100 fF load |
 
-The leaf cells are xschem schematics in `xschem/`. Each is typed out by `tools/schgen.py` from the device list beside it (`xschem/NAME.cell`, one device a line with the reason for its size), and both files are committed. The device list of the trim string is itself typed out by `tools/rtrim_cell.py`, because it repeats one unit and one switch. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
+The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
 
 ## Design values
 
