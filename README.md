@@ -54,18 +54,18 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 
 ## Results
 
-Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the clean-clone CI run of commit c39aefb named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF FAIL, because the trimmed bench at ff ran past its 60-minute time-out after two stalled attempts. Nothing is extracted yet, because no block is drawn. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the clean-clone CI run of commit b2f80b9 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`. Nothing is extracted yet. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
 | function_typical | 15.52 to 16.48 MHz | 16.017 MHz (tt, code 15) | met |
 | supply_current | 200 uA | 40.7 uA (tt) | met |
-| locked_frequency | 3% | 0.94% (ff_hot, code 30) | met at tt, ss, ss_cold, ff_hot; no figure at ff (the bench ran past its time-out) |
-| supply_shift | 0.3% | 0.050% (ff_hot) | met at four corners; no figure at ff |
-| ripple | 2% | 0.72% (ss_cold) | met at four corners; no figure at ff |
-| lock_time | 15 us | 4.65 us (ss_cold) | met at four corners; no figure at ff |
-| function (duty) | 40 to 60% | 48.65 to 50.77% | met at four corners; no figure at ff |
-| stability (overshoot) | 20% | 11.0% (ss_cold) | met at four corners; no figure at ff |
+| locked_frequency | 3% | 0.94% (ff_hot, code 30) | met at all five corners |
+| supply_shift | 0.3% | 0.073% (ff) | met at all five corners |
+| ripple | 2% | 0.72% (ss_cold) | met at all five corners |
+| lock_time | 15 us | 4.65 us (ss_cold) | met at all five corners |
+| function (duty) | 40 to 60% | 48.65 to 50.77% | met at all five corners |
+| stability (overshoot) | 20% | 16.8% (ff) | met at all five corners |
 | ota_offset_sigma | 2 mV | 1.05 mV (tt, 40 samples) | met |
 | ota_gm_flatness | 10% | 3.14% (ff_hot) | met |
 | temperature_stretch | 2% (stretch) | 0.19% (tt, -40 C) | met |
@@ -75,7 +75,7 @@ The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at 
 
 ![Lock from enable](doc/lock_tt.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles, while the bias mirrors and the amplifier start. The cause is not isolated yet (see `signoff/pending`), and lock within 1% comes at 3.3 us.
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles. The amplifier's PMOS cascode bias comes up about 1 us after its NMOS one, so the output first sinks and then sources a surge (doc/notes/loop-start-dip.md). Lock within 1% comes at 3.3 us.
 
 ## Known limitations
 

@@ -13,3 +13,5 @@ With the latch restorer the stalls moved but stayed on the restorer. The sim dec
 In the two clean-clone CI runs of the rebuilt cells (commits ec37c00 and c39aefb) the stalls were repeatable: the same deck stopped at the same time in both runs. Trapezoidal integration ran the sim deck, trimmed at tt, both tempco runs and, with 4 us supply holds, the phased runs at ff and ff_hot through, but stopped in the search at ff (4.58 us) and in the phased runs at ss (0.66 us), at ss_cold (1.42 us) and, with 6 us holds, at ff (27.4 us) and ff_hot (35.9 us). Gear at 0.4 ns then ran the ff search and the ff_hot phased run through, and stopped at ss (24.8 us), ss_cold (18.3 us) and ff (16.9 us). Gear at 0.25 ns with reltol 1e-4 and vntol 10 uV ran every deck that reached it through (ss, ss_cold, and the tt sim deck), except ff in the second run, where the bench's 60-minute time-out stopped it first.
 
 The third attempt of the ff phased run from that CI run (gear, 0.25 ns), run again alone from its deck, ran through in 27.2 CPU-minutes. Read with the trimmed bench's measurement code it gave 0.0903% frequency error, 0.0727% supply shift, 0.570% ripple, 4.20 us lock, 50.45% duty and 16.8% overshoot, with every window settled within 0.0070%. These figures are from a scratch run, not from CI.
+
+The clean-clone CI run of commit b2f80b9, with the trimmed bench's 120-minute time-out, repeated every stall of the run of c39aefb at the same times, and the ff search stalled at 4.58 us at ff_hot too, whose search deck is the same. The third attempt of the ff phased run completed in CI, so every trimmed row printed a figure at all five corners (SIGNOFF OPEN). Trimmed at ff took 58 minutes of one core, the longest bench, and the whole run 264 CPU-minutes in 62.9 minutes on 8 cores.
