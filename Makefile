@@ -13,7 +13,7 @@ temp_ss_cold := -40
 temp_ff := -40
 temp_ff_hot := 105
 
-.PHONY: all netlists sim ripple ota-mc layout model test signoff clean check-args
+.PHONY: all netlists sim ripple ota-mc crossings layout model test signoff clean check-args
 
 all: netlists
 
@@ -52,6 +52,10 @@ ripple: check-args netlists
 
 ota-mc: netlists
 	signoff sim $(CONFIG) ota_dc --corner tt --samples 40 --out build/ota-mc
+
+# one run of each block bench where the ranges cross, recorded in doc/crossings.md
+crossings: netlists
+	$(PYTHON) tools/crossings.py
 
 layout:
 	@echo "make layout: the amplifier layout (Magic Tcl, DRC, LVS, extraction) is not built yet"; exit 1

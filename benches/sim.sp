@@ -12,7 +12,7 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-* the loop benches' first attempt, see pipquietclock/loop.py; signoff reads a stall as a failed
+* the trim search's first attempt (TRAP in pipquietclock/loop.py); signoff reads a stall as a failed
 * run even when a later attempt in the same deck completes, so the deck makes one attempt
 .options reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap
 .tran 0.4n 10u

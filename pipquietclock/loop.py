@@ -27,13 +27,16 @@ SETTLE_PCT = 0.02
 SEARCH_STOP = 5.7e-6
 
 # time step and solver options of each attempt. The SG13G2 device models can fail their own
-# convergence test at a clock edge; at tt the stalls fell on flips of the VCO's restorer every
-# few microseconds with gear integration, and trapezoidal integration carried the same deck
-ATTEMPTS = (
-    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap"),
-    (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=gear"),
-    (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear"),
-)
+# convergence test at a flip of the VCO's restorer, at a point that moves with any change of the
+# deck, so a stalled run is repeated from the start with the next attempt
+TRAP = (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
+GEAR = (0.4e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 method=gear")
+FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
+
+# the 5.7 us search rarely stalls, so it starts with the cheapest attempt; the long runs start with
+# the one that ran every long deck of the CI record through, although it costs about 30% more
+SEARCH_ATTEMPTS = (TRAP, GEAR, FINE_GEAR)
+ATTEMPTS = (FINE_GEAR, GEAR, TRAP)
 
 
 class BenchError(RuntimeError):
@@ -106,11 +109,11 @@ def simulate(folder, name, text):
     return result.returncode, stalled, errors, log
 
 
-def run(folder, name, make_deck):
+def run(folder, name, make_deck, attempts=ATTEMPTS):
     """Run make_deck(attempt); the SG13G2 models can stall the solver, so a stall is run again with the next attempt."""
     run_name = name
-    code, stalled, errors, log = simulate(folder, run_name, make_deck(ATTEMPTS[0]))
-    for number, attempt in enumerate(ATTEMPTS[1:], 1):
+    code, stalled, errors, log = simulate(folder, run_name, make_deck(attempts[0]))
+    for number, attempt in enumerate(attempts[1:], 1):
         if not stalled:
             break
         print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step and {attempt[1]}", flush=True)
@@ -134,7 +137,7 @@ def search(folder):
     name = f"search_code{CENTRE_CODE}"
     run(folder, name, lambda attempt: deck(
         f"pipquietclock trim search, code {CENTRE_CODE}", SEARCH_TEMP, [(0, SEARCH_VDD)],
-        [(0, CENTRE_CODE)], SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt))
+        [(0, CENTRE_CODE)], SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt), SEARCH_ATTEMPTS)
     _, _, rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
     frequency = measure.mean_frequency(rising, SEARCH_STOP - WINDOW, SEARCH_STOP)
     code = code_for_frequency(CENTRE_CODE, frequency)
