@@ -13,3 +13,16 @@ The figures below are from the machine that ran this project's CI at the time (A
 | trimmed bench at ff_hot, 37.7 us in all (search and phased run) | one other run at once | 40 s |
 
 The loop takes about 3,900 accepted time points per simulated microsecond, at about 8 ms each. A profile of 1.5 us at tt with perf put 60% of the time in the PSP model, another 20% in the maths library that it calls, 15% in ngspice itself and 1.5% in the resistor model, so the cost follows the MOS count. The loop has 253 MOS devices: 110 in pqc_rtrim (74 of them in its static decoders), 45 in pqc_ota, 41 in pqc_vco, 31 in pqc_scdet, 16 in pqc_bias, 6 in pqc_filter and 4 in pqc_buf. Earlier records of the loop's rate (16 to 30 s per microsecond) came from runs whose machine and load were not written down, so rates are compared only within one table.
+
+## Time step and tolerance, under load
+
+Scratch runs of the sim deck at tt (8 us, schematic netlists of commit b2f80b9) were made while a CI run kept the other cores busy, so their rates are higher than a lone run's and are compared only with each other. The frequency is the mean over 5.5 to 6.5 us, where every run was still going.
+
+| Run | CPU | CPU per simulated us | Frequency, 5.5 to 6.5 us |
+|---|---|---|---|
+| trapezoidal, 0.4 ns, reltol 2e-4 (the trim search's first attempt) | 223 s to 8 us | 27.9 s | 16.01832 MHz |
+| the same at a 1 ns step | stalled at 7.44 us after 186 s | 25.0 s | not reached by the window's end |
+| the same at a 2 ns step | stalled at 5.34 us after 143 s | 26.8 s | not reached |
+| trapezoidal, 0.4 ns, reltol 2e-5 (reference) | stalled at 6.82 us after 279 s | 40.9 s | 16.01899 MHz |
+
+A longer step saves only 10 to 4%, because the step is set by the error control at the ring's, the restorer's and the detector's edges, not by the step limit, and both longer steps stalled. The first attempt stays within 0.0042% of the reference. The CPU target of 20 s per simulated microsecond therefore has to come from the device count, which has not changed yet: the 74 static decoder devices of the tap selector keep five switches on at any code, which the gate-current limit of rtrim_supply_change needs (doc/notes/rtrim-selector-gate-current.md).
