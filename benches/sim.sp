@@ -12,10 +12,11 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-* the trim search's first attempt (TRAP in pipquietclock/loop.py); signoff reads a stall as a failed
-* run even when a later attempt in the same deck completes, so the deck makes one attempt
-.options reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap
-.tran 0.4n 10u
+* the long loop runs' first attempt (FINE_GEAR in pipquietclock/loop.py), which has run every long deck
+* through; signoff reads a stall as a failed run even when a later attempt in the same deck completes,
+* so the deck makes one attempt
+.options reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear
+.tran 0.25n 10u
 
 .control
 set num_threads=1
