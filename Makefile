@@ -13,7 +13,7 @@ temp_ss_cold := -40
 temp_ff := -40
 temp_ff_hot := 105
 
-.PHONY: all netlists schematics sim ripple ota-mc layout model test signoff clean check-args
+.PHONY: all netlists schematics sim ripple ota-mc gds layout model test signoff clean check-args
 
 all: netlists
 
@@ -59,8 +59,41 @@ ripple: check-args netlists
 ota-mc: netlists
 	signoff sim $(CONFIG) ota_dc --corner tt --samples 40 --out build/ota-mc
 
-layout:
-	@echo "make layout: the amplifier layout (Magic Tcl, DRC, LVS, extraction) is not built yet"; exit 1
+# amplifier layout: drawn by Magic, checked by KLayout and Magic, matched by Netgen
+LAYOUT := build/layout
+TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC := magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CPU := /usr/bin/time -a -o $(LAYOUT)/cpu.log -f "%U s user %S s system"
+
+gds: $(LAYOUT)/pqc_ota.gds
+
+$(LAYOUT)/pqc_ota.gds: layout/pqc_ota.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	/usr/bin/time -o $(LAYOUT)/draw_cpu.log -f "magic draw	%U s user %S s system" $(MAGIC) layout/pqc_ota.tcl > $(LAYOUT)/draw.log 2>&1
+	@test -s $@ || { echo "layout: Magic wrote no GDS, see $(LAYOUT)/draw.log"; exit 1; }
+
+# the kit's deck on one thread; density is left to the chip, since a block holds no fill
+layout: netlists $(LAYOUT)/pqc_ota.gds
+	@rm -rf $(LAYOUT)/cpu.log $(LAYOUT)/drc $(LAYOUT)/magic_drc.txt $(LAYOUT)/lvs.out $(LAYOUT)/*.spice $(LAYOUT)/*.ext
+	@echo "klayout drc" >> $(LAYOUT)/cpu.log
+	$(CPU) $(PYTHON_EXE) $(TECH)/klayout/tech/drc/run_drc.py --path=$(LAYOUT)/pqc_ota.gds \
+		--run_dir=$(LAYOUT)/drc --topcell=pqc_ota --mp=1 --density_thr=1 --no_density > $(LAYOUT)/klayout_drc.log 2>&1
+	$(PYTHON) layout/verdict.py klayout-drc $(LAYOUT)/drc
+	@echo "magic drc" >> $(LAYOUT)/cpu.log
+	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_REPORT=$(LAYOUT)/magic_drc.txt \
+		$(CPU) $(MAGIC) layout/magic_drc.tcl > $(LAYOUT)/magic_drc.log 2>&1
+	$(PYTHON) layout/verdict.py magic-drc $(LAYOUT)/magic_drc.txt
+	@echo "magic extraction" >> $(LAYOUT)/cpu.log
+	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_DIR=$(LAYOUT) \
+		$(CPU) $(MAGIC) layout/extract.tcl > $(LAYOUT)/extract.log 2>&1
+	@echo "netgen lvs" >> $(LAYOUT)/cpu.log
+	cd $(LAYOUT) && $(CPU:$(LAYOUT)/%=%) netgen -batch lvs "pqc_ota.lvs.spice pqc_ota" \
+		"$(CURDIR)/build/xschem/pqc_ota.spice pqc_ota" $(TECH)/netgen/ihp-sg13g2_setup.tcl lvs.out > lvs.log 2>&1
+	$(PYTHON) layout/verdict.py lvs $(LAYOUT)/lvs.out
+	$(PYTHON) layout/verdict.py extraction $(LAYOUT)/pqc_ota.pex.spice
+	@echo "CPU seconds:"; cat $(LAYOUT)/draw_cpu.log; paste - - < $(LAYOUT)/cpu.log
 
 model:
 	@echo "make model: the Python model is not built yet"; exit 1

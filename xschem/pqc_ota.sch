@@ -33,8 +33,6 @@ cascodes off} 1430 340 0 0 0.2 0.2 {}
 T {diode, 1 uA from ib
 over two units} 450 140 0 0 0.2 0.2 {}
 T {diode, second unit} 670 140 0 0 0.2 0.2 {}
-T {bias line
-from pqc_bias} 530 250 0 1 0.2 0.2 {}
 T {two units in series,
 about 0.25 uA} 930 140 0 0 0.2 0.2 {}
 T {two units in series} 930 340 0 0 0.2 0.2 {}
@@ -69,12 +67,6 @@ T {dummy, end of
 input array} 2092 535 0 0 0.2 0.2 {}
 T {dummy, end of
 input array} 2468 535 0 1 0.2 0.2 {}
-T {n-well of the
-input array} 2270 400 0 1 0.2 0.2 {}
-T {drain routing
-across the array} 1875 560 0 0 0.2 0.2 {}
-T {drain routing
-across the array} 2690 560 0 1 0.2 0.2 {}
 T {cascode, weak inversion
 for low drop} 1732 585 0 0 0.2 0.2 {}
 T {input of I1 mirror, area
@@ -99,7 +91,6 @@ into out} 3370 140 0 0 0.2 0.2 {}
 T {output cascode} 3372 340 0 0 0.2 0.2 {}
 T {output cascode} 3372 585 0 0 0.2 0.2 {}
 T {copy of I1 sunk from out} 3372 740 0 0 0.2 0.2 {}
-T {output routing} 3535 550 0 0 0.2 0.2 {}
 T {dummy, end of
 mirror array} 3550 140 0 0 0.2 0.2 {}
 T {dummy, end of
@@ -143,8 +134,6 @@ N 440 200 540 200 {}
 N 540 200 620 200 {}
 N 620 200 660 200 {}
 N 660 200 880 200 {}
-N 540 200 540 240 {}
-N 540 300 540 320 {}
 N 920 0 920 70 {}
 N 920 70 920 100 {}
 N 920 130 920 270 {}
@@ -250,14 +239,9 @@ N 2480 470 2480 500 {}
 N 2480 500 2480 520 {}
 N 2520 470 2520 520 {}
 N 2520 520 2480 520 {}
-N 2280 350 2280 390 {}
-N 2280 450 2280 480 {}
 N 1720 330 1720 440 {}
 N 1720 440 1720 475 {}
 N 1720 475 1720 490 {}
-N 1720 440 1860 440 {}
-N 1860 440 1860 460 {}
-N 1860 520 1860 540 {}
 N 1720 520 1725 520 {}
 N 1725 520 1725 565 {}
 N 1725 565 1745 565 {}
@@ -270,9 +254,6 @@ N 1620 700 1680 700 {}
 N 2840 330 2840 440 {}
 N 2840 440 2840 475 {}
 N 2840 475 2840 490 {}
-N 2700 440 2840 440 {}
-N 2700 440 2700 460 {}
-N 2700 520 2700 540 {}
 N 2840 520 2835 520 {}
 N 2835 520 2835 565 {}
 N 2835 565 2815 565 {}
@@ -319,8 +300,6 @@ N 3360 330 3360 410 {}
 N 3360 410 3360 490 {}
 N 3360 410 3520 410 {}
 N 3520 410 3600 410 {}
-N 3520 410 3520 440 {}
-N 3520 500 3520 530 {}
 N 3360 520 3365 520 {}
 N 3365 520 3365 565 {}
 N 3365 565 3385 565 {}
@@ -387,11 +366,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1150 520 0 0 {name=MN3 model=sg13_lv_nmos spicepr
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 700 0 0 {name=MN4 model=sg13_lv_nmos spiceprefix=X w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 300 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cpara.sym} 540 270 0 0 {name=CW1 model=cparasitic spiceprefix=X C=30f}
-C {sg13g2_pr/cap_cpara.sym} 2280 420 0 0 {name=CW2 model=cparasitic spiceprefix=X C=100f}
-C {sg13g2_pr/cap_cpara.sym} 1860 490 0 0 {name=CW3 model=cparasitic spiceprefix=X C=15f}
-C {sg13g2_pr/cap_cpara.sym} 2700 490 0 0 {name=CW4 model=cparasitic spiceprefix=X C=15f}
-C {sg13g2_pr/cap_cpara.sym} 3520 470 0 0 {name=CW5 model=cparasitic spiceprefix=X C=15f}
 C {lab_pin.sym} 220 450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 440 450 0 1 {name=l2 lab=vdd}
 C {lab_wire.sym} 300 610 0 1 {name=l3 lab=enb}
@@ -399,7 +373,6 @@ C {lab_pin.sym} 540 610 0 1 {name=l4 lab=enh}
 C {lab_pin.sym} 180 100 0 0 {name=l5 lab=enh}
 C {lab_pin.sym} 620 520 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 1380 300 0 0 {name=l7 lab=enh}
-C {lab_pin.sym} 540 320 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 945 255 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 945 565 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1195 255 0 1 {name=l11 lab=vdd}
@@ -419,14 +392,11 @@ C {lab_pin.sym} 2880 300 0 1 {name=l25 lab=inn}
 C {lab_wire.sym} 1830 230 0 1 {name=l26 lab=s1}
 C {lab_wire.sym} 2730 230 0 0 {name=l27 lab=s2}
 C {lab_wire.sym} 2330 350 0 1 {name=l28 lab=cs}
-C {lab_pin.sym} 2280 480 0 1 {name=l29 lab=vss}
 C {lab_wire.sym} 1720 420 0 0 {name=l30 lab=d1}
-C {lab_pin.sym} 1860 540 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1680 520 0 0 {name=l32 lab=vcn}
 C {lab_pin.sym} 1745 565 0 1 {name=l33 lab=vss}
 C {lab_wire.sym} 1720 640 0 0 {name=l34 lab=x3}
 C {lab_wire.sym} 2840 420 0 1 {name=l35 lab=d2}
-C {lab_pin.sym} 2700 540 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 2880 520 0 1 {name=l37 lab=vcn}
 C {lab_pin.sym} 2815 565 0 0 {name=l38 lab=vss}
 C {lab_wire.sym} 2840 640 0 1 {name=l39 lab=x4}
@@ -444,4 +414,3 @@ C {lab_pin.sym} 3320 520 0 0 {name=l50 lab=vcn}
 C {lab_pin.sym} 3385 565 0 1 {name=l51 lab=vss}
 C {lab_wire.sym} 3360 640 0 1 {name=l52 lab=x5}
 C {lab_pin.sym} 3320 700 0 0 {name=l53 lab=d1}
-C {lab_pin.sym} 3520 530 0 1 {name=l54 lab=vss}
