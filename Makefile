@@ -42,13 +42,13 @@ check-args:
 	@$(PYTHON) -c 'import sys; v = float("$(VDD)"); sys.exit(0 if 1.08 <= v <= 1.32 else 1)' 2>/dev/null \
 	  || { echo "error: VDD '$(VDD)' is outside 1.08 to 1.32 (V)"; exit 2; }
 
-sim: check-args netlists
+sim: check-args netlists gds
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 \
 		--out build/sim/$(CORNER)
 
 # the trimmed bench locks at the corner, then applies the ripple burst
 # the corner's own temperature is given so that the stretch row adds no runs at other temperatures
-ripple: check-args netlists
+ripple: check-args netlists gds
 	@mkdir -p build/ripple
 	signoff sim $(CONFIG) trimmed --corner $(CORNER) --at temp=$(temp_$(CORNER)) --samples 0 \
 		--out build/ripple/$(CORNER) > build/ripple/$(CORNER).log
@@ -56,7 +56,7 @@ ripple: check-args netlists
 	@grep -q 'ripple_pp_pct=' build/ripple/$(CORNER).log || { echo "ripple: no figure printed"; exit 1; }
 	@echo "peak-to-peak period deviation at $(CORNER): $$(grep -o 'ripple_pp_pct=[^,]*' build/ripple/$(CORNER).log | cut -d= -f2) %"
 
-ota-mc: netlists
+ota-mc: netlists gds
 	signoff sim $(CONFIG) ota_dc --corner tt --samples 40 --out build/ota-mc
 
 # amplifier layout: drawn by Magic, checked by KLayout and Magic, matched by Netgen
@@ -74,6 +74,10 @@ $(LAYOUT)/pqc_ota.gds: layout/pqc_ota.tcl
 	/usr/bin/time -o $(LAYOUT)/draw_cpu.log -f "magic draw	%U s user %S s system" $(MAGIC) layout/pqc_ota.tcl > $(LAYOUT)/draw.log 2>&1
 	@test -s $@ || { echo "layout: Magic wrote no GDS, see $(LAYOUT)/draw.log"; exit 1; }
 
+doc/layout/pqc_ota.png: $(LAYOUT)/pqc_ota.gds layout/render.py
+	@mkdir -p doc/layout
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@ -rd width=1400
+
 # the kit's deck on one thread; density is left to the chip, since a block holds no fill
 layout: netlists $(LAYOUT)/pqc_ota.gds
 	@rm -rf $(LAYOUT)/cpu.log $(LAYOUT)/drc $(LAYOUT)/magic_drc.txt $(LAYOUT)/lvs.out $(LAYOUT)/*.spice $(LAYOUT)/*.ext
@@ -85,6 +89,8 @@ layout: netlists $(LAYOUT)/pqc_ota.gds
 	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_REPORT=$(LAYOUT)/magic_drc.txt \
 		$(CPU) $(MAGIC) layout/magic_drc.tcl > $(LAYOUT)/magic_drc.log 2>&1
 	$(PYTHON) layout/verdict.py magic-drc $(LAYOUT)/magic_drc.txt
+	@echo "own rules" >> $(LAYOUT)/cpu.log
+	$(CPU) $(PYTHON) layout/own_rules.py $(LAYOUT)/pqc_ota.gds pqc_ota
 	@echo "magic extraction" >> $(LAYOUT)/cpu.log
 	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_DIR=$(LAYOUT) \
 		$(CPU) $(MAGIC) layout/extract.tcl > $(LAYOUT)/extract.log 2>&1
@@ -101,7 +107,7 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	signoff run $(CONFIG)
 
 clean:

@@ -1,7 +1,4 @@
-# pqc_ota drawn with the kit's MOS generators, wired by hand on fixed tracks
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pqc_ota.tcl
-
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 
 # geometry in um
@@ -411,8 +408,6 @@ foreach {row list kind net taps} $row_specs {
 
 set drawing 1
 set extents [build $ygates]
-puts "rows: $ygates"
-puts "extents: $extents"
 foreach {row list kind net taps} $row_specs {
     foreach side {top bottom} { draw_pins $row $side }
     draw_ties $row

@@ -77,12 +77,31 @@ The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at 
 
 The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles, while the bias mirrors and the amplifier start. The cause is not isolated yet (see `signoff/pending`), and lock within 1% comes at 3.3 us.
 
+## Amplifier layout
+
+`layout/pqc_ota.tcl` draws pqc_ota in Magic with the kit's MOS generators, one instance for each finger, and wires it on fixed tracks: gates to Metal2 tracks above each row, sources and drains to Metal2 tracks below it, and a Metal3 riser in the column on the left for every net that lands on more than one group of tracks. The rows, from the top, are the tails with the bias mirror and the dummies MBD1 and MBD2 (common centroid), the PMOS mirror with MPD1 and MPD2 beside its cascodes and switches, the input array in its own n-well tied to cs, the NMOS cascodes with MN1 and MN3 at the ends, the load mirrors in half-width fingers (common centroid, MND1 and MND2 at the ends) and the NMOS bias with the enable logic. The input array is mirrored about its centre, with the fingers of M1, M2 and the four linearization halves interleaved and MID1 and MID2 at its ends. Every row has a tie strip, and the NMOS rows have one on both sides for LU.b.
+
+![pqc_ota layout](doc/layout/pqc_ota.png)
+
+| Check | Result |
+|---|---|
+| KLayout DRC, kit deck without density, one thread | no violation |
+| Magic DRC, full style | no violation |
+| LU.b, M1.e to M5.f (`layout/own_rules.py`) | no violation, N+ active at most 13.7 um from a tie |
+| Netgen LVS against build/xschem/pqc_ota.spice | circuits match uniquely, no property error |
+| Magic extraction, capacitance only | 893 fF of wiring |
+| Area | 21,588 um2 |
+
+`signoff/pqc_ota.toml` signs off the drawn amplifier, and `signoff/pipquietclock.toml` simulates it as extracted wherever pqc_ota appears. The planted fault `tests/faults/layout_nwell_vdd.patch` ties the input well to vdd and fails LVS.
+
 ## Known limitations
 
 - The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (278 CPU-minutes and 66 minutes on 8 cores in the last clean-clone run, see `signoff/pending`, ci_time). A corner whose first two attempts stall runs for over an hour, and the trimmed bench's time-out is 120 minutes.
 - ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, where the SG13G2 device models fail their own convergence test. The loop benches start with trapezoidal integration and repeat a stalled run with gear integration, up to three attempts, and say so in their logs. The sim deck makes one attempt, because signoff reads a stall in its log as a failed run.
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
-- The control logic (RST_N, READY, CLK_GATED), the Python model, the amplifier layout and its planted layout fault are not built yet, and the leaf schematics are still typed out from device lists.
+- The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet, and the leaf schematics other than pqc_ota, pqc_filter, pqc_vco and pqc_buf are still typed out from device lists.
+- Only pqc_ota is drawn. Its gm flatness row in `signoff/pqc_ota.toml` stays open until pqc_filter, the load in its bench, is drawn too.
+- Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
 
 ## Use
 
@@ -104,6 +123,8 @@ Other targets:
 | `make ripple CORNER=ss` | the trimmed bench at the corner, which locks and then applies a 30 mV, 1 MHz square ripple to VDD for 5 us, and prints the peak-to-peak period deviation |
 | `make ota-mc` | 40 fixed-seed mismatch runs of the amplifier |
 | `make signoff` | the whole sign-off run, as CI runs it |
-| `make layout`, `make model` | not built yet, they stop with a message |
+| `make gds` | draws the amplifier into build/layout/pqc_ota.gds |
+| `make layout` | draws the amplifier and runs KLayout's and Magic's DRC, the own latch-up and wide-metal check, Netgen LVS and Magic's capacitance extraction, each of which fails the target |
+| `make model` | not built yet, it stops with a message |
 
-`.ci/run` builds the netlists, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`.ci/run` builds the netlists and the amplifier layout, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
