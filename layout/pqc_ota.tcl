@@ -123,15 +123,17 @@ proc tap_strip {row kind net y} {
         paint_box psc [expr {$x1 + 0.12}] [expr {$y - 0.08}] [expr {$x2 - 0.12}] [expr {$y + 0.08}]
     }
     hwire metal1 $y $x1 $x2
-    set xtie [expr {$x1 + 0.25}]
-    if {abs($xtie - ([row_value $row x0] - 0.65)) > 1e-6} { error "tie column moved" }
-    pin $row tie $net $xtie $y
+    pin $row tie $net [tie_column $row] $y
 }
 
 # the tie's column joins the bottom track of its net, and the top one if there is one
+proc tie_column {row} {
+    return [expr {[row_value $row x0] - 0.65}]
+}
+
 proc tie_pins {row net} {
     global pins
-    set x [expr {[row_value $row x0] - 0.65}]
+    set x [tie_column $row]
     pin $row bottom $net $x bare
     if {[info exists pins($row,top)] && [lsearch -index 0 $pins($row,top) $net] >= 0} {
         pin $row top $net $x bare

@@ -101,6 +101,7 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
 - The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet, and the leaf schematics other than pqc_ota, pqc_filter, pqc_vco and pqc_buf are still typed out from device lists.
 - Only pqc_ota is drawn. Its gm flatness row in `signoff/pqc_ota.toml` stays open until pqc_filter, the load in its bench, is drawn too.
+- With the amplifier extracted, the sim deck at tt stops at 2.56 us with "Timestep too small" (doc/notes/loop-extracted-amplifier-stall.md).
 - Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
 
 ## Use
