@@ -13,7 +13,7 @@ temp_ss_cold := -40
 temp_ff := -40
 temp_ff_hot := 105
 
-.PHONY: all netlists sim ripple ota-mc crossings layout model test signoff clean check-args
+.PHONY: all netlists sim ripple ota-mc crossings gds layout model test signoff clean check-args
 
 all: netlists
 
@@ -36,13 +36,13 @@ check-args:
 	@$(PYTHON) -c 'import sys; v = float("$(VDD)"); sys.exit(0 if 1.08 <= v <= 1.32 else 1)' 2>/dev/null \
 	  || { echo "error: VDD '$(VDD)' is outside 1.08 to 1.32 (V)"; exit 2; }
 
-sim: check-args netlists
+sim: check-args netlists gds
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 \
 		--out build/sim/$(CORNER)
 
 # the trimmed bench locks at the corner, then applies the ripple burst
 # the corner's own temperature is given so that the stretch row adds no runs at other temperatures
-ripple: check-args netlists
+ripple: check-args netlists gds
 	@mkdir -p build/ripple
 	signoff sim $(CONFIG) trimmed --corner $(CORNER) --at temp=$(temp_$(CORNER)) --samples 0 \
 		--out build/ripple/$(CORNER) > build/ripple/$(CORNER).log
@@ -50,15 +50,54 @@ ripple: check-args netlists
 	@grep -q 'ripple_pp_pct=' build/ripple/$(CORNER).log || { echo "ripple: no figure printed"; exit 1; }
 	@echo "peak-to-peak period deviation at $(CORNER): $$(grep -o 'ripple_pp_pct=[^,]*' build/ripple/$(CORNER).log | cut -d= -f2) %"
 
-ota-mc: netlists
+ota-mc: netlists gds
 	signoff sim $(CONFIG) ota_dc --corner tt --samples 40 --out build/ota-mc
 
 # one run of each block bench where the ranges cross, recorded in doc/crossings.md
 crossings: netlists
 	$(PYTHON) tools/crossings.py
 
-layout:
-	@echo "make layout: the amplifier layout (Magic Tcl, DRC, LVS, extraction) is not built yet"; exit 1
+# amplifier layout: drawn by Magic, checked by KLayout and Magic, matched by Netgen
+LAYOUT := build/layout
+TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC := magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CPU := /usr/bin/time -a -o $(LAYOUT)/cpu.log -f "%U s user %S s system"
+
+gds: $(LAYOUT)/pqc_ota.gds
+
+$(LAYOUT)/pqc_ota.gds: layout/pqc_ota.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	/usr/bin/time -o $(LAYOUT)/draw_cpu.log -f "magic draw	%U s user %S s system" $(MAGIC) layout/pqc_ota.tcl > $(LAYOUT)/draw.log 2>&1
+	@test -s $@ || { echo "layout: Magic wrote no GDS, see $(LAYOUT)/draw.log"; exit 1; }
+
+doc/layout/pqc_ota.png: $(LAYOUT)/pqc_ota.gds layout/render.py
+	@mkdir -p doc/layout
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@ -rd width=1400
+
+# the kit's deck on one thread; density is left to the chip, since a block holds no fill
+layout: netlists $(LAYOUT)/pqc_ota.gds
+	@rm -rf $(LAYOUT)/cpu.log $(LAYOUT)/drc $(LAYOUT)/magic_drc.txt $(LAYOUT)/lvs.out $(LAYOUT)/*.spice $(LAYOUT)/*.ext
+	@echo "klayout drc" >> $(LAYOUT)/cpu.log
+	$(CPU) $(PYTHON_EXE) $(TECH)/klayout/tech/drc/run_drc.py --path=$(LAYOUT)/pqc_ota.gds \
+		--run_dir=$(LAYOUT)/drc --topcell=pqc_ota --mp=1 --density_thr=1 --no_density > $(LAYOUT)/klayout_drc.log 2>&1
+	$(PYTHON) layout/verdict.py klayout-drc $(LAYOUT)/drc
+	@echo "magic drc" >> $(LAYOUT)/cpu.log
+	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_REPORT=$(LAYOUT)/magic_drc.txt \
+		$(CPU) $(MAGIC) layout/magic_drc.tcl > $(LAYOUT)/magic_drc.log 2>&1
+	$(PYTHON) layout/verdict.py magic-drc $(LAYOUT)/magic_drc.txt
+	@echo "own rules" >> $(LAYOUT)/cpu.log
+	$(CPU) $(PYTHON) layout/own_rules.py $(LAYOUT)/pqc_ota.gds pqc_ota
+	@echo "magic extraction" >> $(LAYOUT)/cpu.log
+	LAYOUT_GDS=$(LAYOUT)/pqc_ota.gds LAYOUT_DIR=$(LAYOUT) \
+		$(CPU) $(MAGIC) layout/extract.tcl > $(LAYOUT)/extract.log 2>&1
+	@echo "netgen lvs" >> $(LAYOUT)/cpu.log
+	cd $(LAYOUT) && $(CPU:$(LAYOUT)/%=%) netgen -batch lvs "pqc_ota.lvs.spice pqc_ota" \
+		"$(CURDIR)/build/xschem/pqc_ota.spice pqc_ota" $(TECH)/netgen/ihp-sg13g2_setup.tcl lvs.out > lvs.log 2>&1
+	$(PYTHON) layout/verdict.py lvs $(LAYOUT)/lvs.out
+	$(PYTHON) layout/verdict.py extraction $(LAYOUT)/pqc_ota.pex.spice
+	@echo "CPU seconds:"; cat $(LAYOUT)/draw_cpu.log; paste - - < $(LAYOUT)/cpu.log
 
 model:
 	@echo "make model: the Python model is not built yet"; exit 1
@@ -66,7 +105,7 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	signoff run $(CONFIG)
 
 clean:
