@@ -1,5 +1,5 @@
-ota_dc: pqc_ota alone, loaded by pqc_filter with vctrl held
-.param vinn=0.35 vhold=0.6 vprehold=0.5
+ota_dc: pqc_ota alone with vctrl held, since the loop's filter and ring gate are open at dc
+.param vinn=0.35 vhold=0.6
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -12,8 +12,6 @@ vinp inp_src inn_src 0
 rinp inp_src inp 2k
 
 x1 vdd 0 en ib inp inn out pqc_ota
-x2 vdd 0 en out vpre pqc_filter
-vpre vpre 0 {vprehold}
 
 * vctrl held, its current is the output current
 vout out 0 {vhold}
