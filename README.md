@@ -83,6 +83,8 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ![pqc_ota layout](doc/layout/pqc_ota.png)
 
+The figures below are from `make layout` at commit ca70acc, on the drawn layout.
+
 | Check | Result |
 |---|---|
 | KLayout DRC, kit deck without density, one thread | no violation |
@@ -96,13 +98,12 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt on the CI machine when it runs alone, and about 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (278 CPU-minutes and 66 minutes on 8 cores in the last clean-clone run, see `signoff/pending`, ci_time). A corner whose first two attempts stall runs for over an hour, and the trimmed bench's time-out is 120 minutes.
-- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, where the SG13G2 device models fail their own convergence test. The loop benches start with trapezoidal integration and repeat a stalled run with gear integration, up to three attempts, and say so in their logs. The sim deck makes one attempt, because signoff reads a stall in its log as a failed run.
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 33 to 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (264 CPU-minutes and 63 minutes on 8 cores in the clean-clone run of commit b2f80b9, see `signoff/pending`, ci_time).
+- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to three attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run every long deck through, because signoff reads a stall in its log as a failed run.
+- After enable the clock departs from 16 MHz by up to 39% before it settles, because the amplifier's PMOS cascode bias comes up late (see `signoff/pending`, review_start_excursion).
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
-- The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet, and the leaf schematics other than pqc_ota, pqc_filter, pqc_vco and pqc_buf are still typed out from device lists.
-- Only pqc_ota is drawn. Its gm flatness row in `signoff/pqc_ota.toml` stays open until pqc_filter, the load in its bench, is drawn too.
-- With the amplifier extracted, the sim deck at tt stops at 2.56 us with "Timestep too small" (doc/notes/loop-extracted-amplifier-stall.md).
-- Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
+- The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.
+- Only pqc_ota is drawn. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
 
 ## Use
 
@@ -123,6 +124,7 @@ Other targets:
 | `make sim CORNER=.. TEMP=.. VDD=..` | the loop from enable at code 15 (corners tt, ss, ss_cold, ff, ff_hot; -40 to 105 C; 1.08 to 1.32 V) |
 | `make ripple CORNER=ss` | the trimmed bench at the corner, which locks and then applies a 30 mV, 1 MHz square ripple to VDD for 5 us, and prints the peak-to-peak period deviation |
 | `make ota-mc` | 40 fixed-seed mismatch runs of the amplifier |
+| `make crossings` | one run of each block bench where the ranges cross, written to doc/crossings.md |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `make gds` | draws the amplifier into build/layout/pqc_ota.gds |
 | `make layout` | draws the amplifier and runs KLayout's and Magic's DRC, the own latch-up and wide-metal check, Netgen LVS and Magic's capacitance extraction, each of which fails the target |
