@@ -75,7 +75,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL1
      - serious
      - CI cost. The first loop's clean-clone CI run took 259 CPU-minutes (50.5 minutes on 8 cores), which a 2-core machine cannot finish in two hours. The loop cost about 30 s of CPU a simulated microsecond alone, and the trimmed bench simulated 56.5 us at seven points.
-     - One search run at code 15, the sim bench cut to 10 us, the stretch row on its own short bench (``tempco``), and device counts cut in the tap selector, the detector's divider and non-overlap logic and the VCO's restorer. The loop benches run at a 0.4 ns step with a 1 nA current tolerance, which moved the locked frequency by 0.003% from a run at reltol 2e-5.
+     - One search run at code 15, the sim bench cut to 10 us, the stretch row on its own short bench (``tempco``), and device counts cut in the tap selector, the detector's divider and non-overlap logic and the VCO's restorer. The trim search runs at a 0.4 ns step with trapezoidal integration, within 0.005% of a run at reltol 2e-5. A longer step saved only 4 to 10% and stalled, because the error control at the edges sets the step (doc/notes/loop-cpu-rate.md).
      - The CPU time of every bench in the closing note. The CI run is still over 120 CPU-minutes (listed as pending under ``ci_time``).
    * - RL2
      - serious
@@ -95,8 +95,8 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL5
      - serious
      - Corners without a figure. The phased run stalled at ff_hot on every solver attempt, always on a flip of the VCO's level restorer, whose comparator output reached only about 0.77 V and left the next inverter ratioed with static current.
-     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip at tt with gear integration, with or without 5 fF wire loads on its four internal nodes. Trapezoidal integration ran the same sim deck through and agrees with a gear run at a 0.25 ns step within 0.001%, so the loop benches start with it and fall back to gear.
-     - Row ``vco_restorer_static`` at every corner, and every loop row printing a figure at all five corners.
+     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip at tt with gear integration, with or without 5 fF wire loads on its four internal nodes. A stall point moves with any change of the deck, and no setting has run every deck through, so a stalled run is repeated from the start with other settings. Long runs start with gear at 0.25 ns, which has run every long deck of the record through, and the search with trapezoidal integration. The detector bench runs every corner through with gmin and abstol in its netlist options.
+     - Row ``vco_restorer_static`` at every corner, and every loop and detector row printing a figure at all five corners. No minimal deck shows the simulator at fault yet.
    * - RL6
      - moderate
      - Start. After enable the frequency first falls to 12.8 MHz and then rises to 21.5 MHz before it settles, although VCTRL starts at vpre.
