@@ -84,9 +84,9 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - The benches' own settling check (``settle_*_pct`` in their logs) at every corner and at both stretch temperatures.
    * - RL3
      - serious
-     - Mirror ratio. I_SC/I_R has a mismatch sigma of 0.46% (40 samples of pqc_bias at tt), whose 3 sigma of 1.4% sits on every part and is removed by no per-corner trim.
-     - Longer mirror units (6 um by 20 um fingers) with short, wide cascode fingers and an rppd cascode bias, which also restores the mirror's saturation at 1.08 V, lost at ss and ff_hot in the first cut. The sigma falls from 0.47% to 0.11% at tt and from 0.57% to 0.13% at ss_cold. gm/I is 8.6 /V at tt, not the plan's 5 /V, because longer fingers push the diode's leg out of saturation at ss. The larger gate area slows the mirror's start after enable.
-     - Rows ``mirror_ratio_sigma`` (``mirror_mc`` bench, 40 fixed-seed samples at tt and ss_cold) and ``mirror_headroom`` (every corner at 1.08 V).
+     - Mirror ratio. I_SC/I_R has a mismatch sigma of 0.46% (40 samples of pqc_bias at tt), whose 3 sigma of 1.4% sits on every part and is removed by no per-corner trim. The mirror devices also left saturation at 1.08 V at ss and ff_hot.
+     - Short, wide cascode fingers and an rppd cascode bias restore the saturation at every corner. Longer mirror units (6 um by 20 um fingers) bring the sigma to 0.11% at tt and 0.13% at ss_cold, but their gate area slows the bias start to about 7.9 us, which moved the trim search's code at ff, so they wait for a faster start (doc/notes/bias-mirror-ratio.md).
+     - Rows ``mirror_ratio_sigma`` (``mirror_mc`` bench, 40 fixed-seed samples at tt and ss_cold, still missed and pending) and ``mirror_headroom`` (every corner at 1.08 V).
    * - RL4
      - serious
      - Trim selector. The tree of 134 transmission-gate devices was half the loop's devices, and binary segments shorted by switches would put one step of switch resistance into the reference current.

@@ -16,7 +16,7 @@ N 40 0 1885 0 {}
 N 40 600 1605 600 {}
 T {enable buffer} 100 -70 0 0 0.35 0.35 {}
 T {diode and cascode} 920 -70 0 0 0.35 0.35 {}
-T {pmos array, mirror fingers w=6u l=20u,
+T {pmos array, mirror fingers w=4u l=4u,
 cascode fingers w=16u l=1u} 1160 -45 0 0 0.2 0.2 {}
 T {output units} 1460 -70 0 0 0.35 0.35 {}
 T {bench current input} 60 405 0 0 0.35 0.35 {}
@@ -81,7 +81,7 @@ N 1000 50 1000 80 {}
 N 1000 110 1000 230 {}
 T {mirrors off
 while en is low} 1010 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 80 0 0 {name=MP1D model=sg13_lv_pmos spiceprefix=X w=12u l=20u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 80 0 0 {name=MP1D model=sg13_lv_pmos spiceprefix=X w=8u l=4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 180 0 0 {name=MP2D model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 m=1 as=10.88p ad=6.08p ps=65.36u pd=32.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=RC model=rppd spiceprefix=X w=0.5u l=150u b=0 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 380 0 0 {name=MNRS model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -117,7 +117,7 @@ T {enable, doubles as
 the drain cascode} 1300 370 0 0 0.2 0.2 {}
 T {1.12 uA, two pmos
 units of 0.56 uA} 1300 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MP1R model=sg13_lv_pmos spiceprefix=X w=30u l=20u ng=5 m=1 as=6.6p ad=6.6p ps=38.2u pd=38.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MP1R model=sg13_lv_pmos spiceprefix=X w=20u l=4u ng=5 m=1 as=4.4p ad=4.4p ps=26.2u pd=26.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 180 0 0 {name=MP2R model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=5 m=1 as=17.6p ad=17.6p ps=98.2u pd=98.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1480 80 0 0 {name=l12 lab=gp}
 C {lab_pin.sym} 1480 180 0 0 {name=l13 lab=gc}
@@ -130,7 +130,7 @@ N 1605 0 1605 180 {}
 N 1520 210 1520 250 {}
 T {I_R, five units} 1620 70 0 0 0.2 0.2 {}
 T {cascode} 1620 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 80 0 0 {name=MP1S model=sg13_lv_pmos spiceprefix=X w=30u l=20u ng=5 m=1 as=6.6p ad=6.6p ps=38.2u pd=38.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 80 0 0 {name=MP1S model=sg13_lv_pmos spiceprefix=X w=20u l=4u ng=5 m=1 as=4.4p ad=4.4p ps=26.2u pd=26.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 180 0 0 {name=MP2S model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=5 m=1 as=17.6p ad=17.6p ps=98.2u pd=98.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1760 80 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} 1760 180 0 0 {name=l16 lab=gc}

@@ -68,3 +68,9 @@ The nominal ratio moves by at most 0.02%, so the locked frequency should move by
 The mirror gate area grew from 192 to 1440 um2. The gate is held at the supply while EN is low and is pulled down by the 1.12 uA leg after enable, so the bias now starts more slowly. In a scratch transient of the bench's load at tt, I_R came within 1% of its final value 1.3 us after enable with the first cut and 7.9 us after enable with the final sizes (4.8 us with attempt 3). The loop's lock time and start excursion must therefore be checked again with the trimmed bench.
 
 A run of the bench at one corner (40 samples and the headroom run) takes 12 to 14 s of CPU, and all five corners of the headroom row take under 3 s.
+
+## Start-up cost, and the sizes kept for now
+
+The final sizes multiply the gate area on gp from 192 to 1,440 um2, which the diode's 1.12 uA must charge after enable. In the loop, the bias then settles about 7.9 us after enable instead of 1.3 us, lock at tt moved from 3.3 to 6.4 us (sim bench, scratch run), and the trim search at ff, which reads the clock 4.7 to 5.7 us after the start, read 19.82 MHz instead of 20.02 MHz and chose code 29 instead of 30. A search that reads a clock still moving with the bias is no trim, so the long units wait for a faster start (for example a diode branch with the output units' current, or the exchange of the two outputs every detector cycle, which needs no larger devices).
+
+The cell keeps the first cut's 4u x 4u mirror fingers with the short, wide cascode fingers and the rppd cascode bias of the final attempt. That alone brings the headroom at 1.08 V to 14.1 mV at ff_hot, 27.5 at ff, 28.9 at tt, 29.2 at ss and 43.0 at ss_cold (scratch signoff sim of the mirror_mc bench), and leaves the sigma at 0.476% at tt and 0.556% at ss_cold, so mirror_ratio_sigma stays on the pending list with this reason.
