@@ -23,8 +23,13 @@ WINDOW = 1.0e-6
 SETTLE_SPAN = 0.5e-6
 SETTLE_PCT = 0.02
 
-# one run at the centre code finds the code, because the steps are linear in R
-SEARCH_STOP = 5.7e-6
+# the search window only picks the code, so it is held to an eighth of a 1.645% step; the slow
+# process at 27 C still moves 0.03% between 9.5 and 10 us
+SEARCH_SETTLE_PCT = 0.2
+
+# one run at the centre code finds the code, because the steps are linear in R; its window is
+# read 9 to 10 us after the start, where the loop has settled at every corner's process
+SEARCH_STOP = 10.0e-6
 
 # time step and solver options of each attempt. The SG13G2 device models can fail their own
 # convergence test at a flip of the VCO's restorer, at a point that moves with any change of the
@@ -133,19 +138,19 @@ def rising_edges(folder, waveform, vdd):
 
 
 def search(folder):
-    """Trim code for 16 MHz at 1.2 V and 27 C, from one run at the centre code."""
+    """Trim code for 16 MHz at 1.2 V and 27 C from one run at the centre code, and the drift of its window."""
     name = f"search_code{CENTRE_CODE}"
     run(folder, name, lambda attempt: deck(
         f"pipquietclock trim search, code {CENTRE_CODE}", SEARCH_TEMP, [(0, SEARCH_VDD)],
         [(0, CENTRE_CODE)], SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt), SEARCH_ATTEMPTS)
     _, _, rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
-    frequency = measure.mean_frequency(rising, SEARCH_STOP - WINDOW, SEARCH_STOP)
-    code = code_for_frequency(CENTRE_CODE, frequency)
     print(f"search_vdd_v = {SEARCH_VDD}")
     print(f"search_temp_c = {SEARCH_TEMP}")
+    frequency, drift = settled_frequency(rising, (SEARCH_STOP - WINDOW, SEARCH_STOP), "search")
+    code = code_for_frequency(CENTRE_CODE, frequency)
     print(f"search_freq_mhz = {frequency / 1e6:.5f}")
     print(f"code = {code}", flush=True)
-    return code
+    return code, drift
 
 
 def supply_timeline(corner_vdd, lock_end, ripple=None, hold=3.5e-6):
@@ -201,10 +206,15 @@ def read_supplies(rising, windows):
     return by_supply, drifts
 
 
-def unsettled(drifts):
-    """True, with a message, when a window moved more than SETTLE_PCT from the span before it."""
-    if max(drifts) <= SETTLE_PCT:
-        return False
-    print(f"settling: a window moved {max(drifts):.4f}% from the 0.5 us before it, "
-          f"more than {SETTLE_PCT}%, so its figures are not settled")
-    return True
+def unsettled(drifts, search_drift):
+    """True, with a message, when a window moved more than its limit from the span before it."""
+    failed = False
+    if max(drifts) > SETTLE_PCT:
+        print(f"settling: a window moved {max(drifts):.4f}% from the 0.5 us before it, "
+              f"more than {SETTLE_PCT}%, so its figures are not settled")
+        failed = True
+    if search_drift > SEARCH_SETTLE_PCT:
+        print(f"settling: the search window moved {search_drift:.4f}% from the 0.5 us before it, "
+              f"more than {SEARCH_SETTLE_PCT}%, so its code is not settled")
+        failed = True
+    return failed

@@ -15,7 +15,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     loop.spiceinit(folder)
 
-    code = loop.search(folder)
+    code, search_drift = loop.search(folder)
 
     points, windows, stop = loop.supply_timeline(corner_vdd, LOCK_END, None, HOLD)
     name = "supplies"
@@ -27,7 +27,7 @@ def main():
     print(f"bench_temp_c = {temp}")
     by_supply, drifts = loop.read_supplies(rising, windows)
     print(f"freq_error_pct = {measure.worst_error_pct(list(by_supply.values()), TARGET_HZ):.4f}")
-    return 1 if loop.unsettled(drifts) else 0
+    return 1 if loop.unsettled(drifts, search_drift) else 0
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     loop.spiceinit(folder)
 
-    code = loop.search(folder)
+    code, search_drift = loop.search(folder)
 
     points, windows, step_time = timeline(corner_vdd)
     stepped = step_toward_centre(code)
@@ -62,7 +62,7 @@ def main():
         failed = 1
     else:
         print(f"lock_us = {lock * 1e6:.3f}")
-    if loop.unsettled(drifts):
+    if loop.unsettled(drifts, search_drift):
         failed = 1
     return failed
 

@@ -110,3 +110,11 @@ def test_tempco_reads_three_supplies(bench_env, monkeypatch, capsys):
     assert float(figures["freq_error_pct"]) == pytest.approx(2.0, abs=0.01)
     assert {"freq_mhz_108", "freq_mhz_120", "freq_mhz_132"} <= set(figures)
     assert calls == ["search_code15", "supplies"]
+
+
+def test_the_search_window_has_its_own_settling_limit(capsys):
+    assert not loop.unsettled([0.01], 0.15)
+    assert loop.unsettled([0.01], 0.25)
+    assert "search window" in capsys.readouterr().out
+    # a measured window keeps the tighter limit whatever the search does
+    assert loop.unsettled([0.03], 0.0)

@@ -33,10 +33,10 @@ def limits():
 LOGGED = {
     "trimmed": ("command.log", ["code", "freq_error_pct", "supply_shift_pct", "ripple_pp_pct",
                                 "lock_us", "duty_pct", "overshoot_pct", "start_excursion_pct",
-                                "settle_108_pct", "settle_120_pct", "settle_132_pct",
-                                "settle_step_pct"]),
+                                "settle_search_pct", "settle_108_pct", "settle_120_pct",
+                                "settle_132_pct", "settle_step_pct"]),
     "tempco": ("command.log", ["code", "freq_mhz_108", "freq_mhz_120", "freq_mhz_132",
-                               "freq_error_pct", "settle_108_pct", "settle_120_pct",
+                               "freq_error_pct", "settle_search_pct", "settle_108_pct", "settle_120_pct",
                                "settle_132_pct"]),
     "scdet": ("run.log", ["vc_mv", "inject_pct", "ripple_mv", "duty_shift_pct", "gap12_ns",
                           "gap21_ns", "phase_high_pct"]),
