@@ -54,28 +54,29 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 
 ## Results
 
-Every figure below is from the schematic netlists, with estimated wire loads and junction areas, in the clean-clone CI run of commit b2f80b9 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`. Nothing is extracted yet. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+Every figure below is from the clean-clone CI run of commit eed5373 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`, and `signoff/pqc_ota.toml` in SIGNOFF PASS. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
-| function_typical | 15.52 to 16.48 MHz | 16.017 MHz (tt, code 15) | met |
+| function_typical | 15.52 to 16.48 MHz | 16.014 MHz (tt, code 15) | met |
 | supply_current | 200 uA | 40.7 uA (tt) | met |
-| locked_frequency | 3% | 0.94% (ff_hot, code 30) | met at all five corners |
-| supply_shift | 0.3% | 0.073% (ff) | met at all five corners |
-| ripple | 2% | 0.72% (ss_cold) | met at all five corners |
-| lock_time | 15 us | 4.65 us (ss_cold) | met at all five corners |
-| function (duty) | 40 to 60% | 48.65 to 50.77% | met at all five corners |
-| stability (overshoot) | 20% | 16.8% (ff) | met at all five corners |
-| ota_offset_sigma | 2 mV | 1.05 mV (tt, 40 samples) | met |
-| ota_gm_flatness | 10% | 3.14% (ff_hot) | met |
+| locked_frequency | 3% | 0.95% (ff_hot, code 30) | met at all five corners |
+| supply_shift | 0.3% | 0.064% (ff) | met at all five corners |
+| ripple | 2% | 0.73% (ss_cold) | met at all five corners |
+| lock_time | 15 us | 5.41 us (ss_cold) | met at all five corners |
+| function (duty) | 40 to 60% | 48.72 to 50.77% | met at all five corners |
+| stability (overshoot) | 20% | 18.9% (ff) | met at all five corners |
+| ota_offset_sigma | 2 mV | 0.87 mV (tt, 40 samples, extracted) | met |
+| ota_gm_flatness | 10% | 3.13% (ff_hot, extracted) | met |
 | temperature_stretch | 2% (stretch) | 0.19% (tt, -40 C) | met |
+| mirror_ratio_sigma (own) | 0.2% | 0.56% (ss_cold, 40 samples) | missed, pending |
 | model_agreement, jitter_stretch, logic rows | | | not built yet |
 
 The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
 
 ![Lock from enable](doc/lock_tt.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles. The amplifier's PMOS cascode bias comes up about 1 us after its NMOS one, so the output first sinks and then sources a surge (doc/notes/loop-start-dip.md). Lock within 1% comes at 3.3 us.
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic amplifier). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles. The amplifier's PMOS cascode bias comes up about 1 us after its NMOS one, so the output first sinks and then sources a surge (doc/notes/loop-start-dip.md). In the run of commit eed5373, with the amplifier extracted, lock within 1% comes at 5.1 us at tt.
 
 ## Amplifier layout
 
@@ -98,9 +99,9 @@ The figures below are from `make layout` at commit ca70acc, on the drawn layout.
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 33 to 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (264 CPU-minutes and 63 minutes on 8 cores in the clean-clone run of commit b2f80b9, see `signoff/pending`, ci_time).
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 33 to 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (325 CPU-minutes and 61 minutes on 8 cores in the clean-clone run of commit eed5373, see `signoff/pending`, ci_time).
 - ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to three attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run every long deck through, because signoff reads a stall in its log as a failed run.
-- After enable the clock departs from 16 MHz by up to 39% before it settles, because the amplifier's PMOS cascode bias comes up late (see `signoff/pending`, review_start_excursion).
+- After enable the clock departs from 16 MHz by up to 53% (ff) before it settles, because the amplifier's PMOS cascode bias comes up late (see `signoff/pending`, review_start_excursion).
 - The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
 - The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.
 - Only pqc_ota is drawn. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
