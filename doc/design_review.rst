@@ -80,7 +80,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL2
      - serious
      - Settling inside the phased run. At tt the loop is still 0.1% high 6 to 8 us after enable, at ss and ff the parted zero and pole leave a tail of about 1.3 us, and a supply window cut to 2.5 us reads 0.1 to 0.3% off.
-     - Each window that the ``trimmed`` and ``tempco`` benches read must agree within 0.02% with the 0.5 us before it, or the bench fails. The lock phase is 12 us, each supply is held 6 us after its 0.5 us ramp, and the trim step is read 9 us after it.
+     - Each window that the ``trimmed`` and ``tempco`` benches read must agree within 0.02% with the 0.5 us before it, or the bench fails. The lock phase is 12 us, each supply is held 6 us after its 0.5 us ramp, and the trim step is read 9 us after it. The trim search reads 9 to 10 us after its start and holds its window to 0.2%, an eighth of a code step, because a search read at 5.7 us chose codes one step low once the amplifier was extracted (doc/notes/loop-search-window.md).
      - The benches' own settling check (``settle_*_pct`` in their logs) at every corner and at both stretch temperatures.
    * - RL3
      - serious
