@@ -12,6 +12,8 @@ import subprocess
 import sys
 import tomllib
 
+from results_table import bound
+
 CONFIG = "benches/crossings.toml"
 ROW_CONFIGS = ["signoff/pipquietclock.limits.toml", "signoff/pipquietclock.toml"]
 OUT = "build/crossings"
@@ -36,15 +38,6 @@ def judge(spec, value):
     if (low is not None and value < low) or (high is not None and value > high):
         return "missed"
     return "met"
-
-
-def bound(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return ", ".join(parts)
 
 
 def main(argv):

@@ -16,17 +16,21 @@ CORNERS = ["tt", "ss", "ss_cold", "ff", "ff_hot"]
 CONFIGS = ["signoff/pipquietclock.limits.toml", "signoff/pipquietclock.toml"]
 
 
+def bound(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return ", ".join(parts)
+
+
 def limits():
     bounds = {}
     for config in CONFIGS:
         with open(config, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                parts = []
-                if "min" in spec:
-                    parts.append(f">= {spec['min']:g}")
-                if "max" in spec:
-                    parts.append(f"<= {spec['max']:g}")
-                bounds[spec["name"]] = ", ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+                bounds[spec["name"]] = bound(spec) + (" (stretch)" if spec.get("stretch") else "")
     return bounds
 
 
