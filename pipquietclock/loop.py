@@ -38,8 +38,8 @@ TRAP = (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
 GEAR = (0.4e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 method=gear")
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 
-# the 5.7 us search rarely stalls, so it starts with the cheapest attempt; the long runs start with
-# the one that ran every long deck of the CI record through, although it costs about 30% more
+# the search is short, so a stall costs little and it starts with the cheapest attempt; the long
+# runs start with the one that ran every long deck of the CI record through, at about 30% more CPU
 SEARCH_ATTEMPTS = (TRAP, GEAR, FINE_GEAR)
 ATTEMPTS = (FINE_GEAR, GEAR, TRAP)
 
