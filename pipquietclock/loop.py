@@ -75,7 +75,8 @@ def trim_sources(code_points, vdd):
     return lines
 
 
-def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0]):
+def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0], probes=()):
+    """probes are (file, vector) pairs written beside the clock."""
     root = os.getcwd()
     lines = [
         title,
@@ -91,9 +92,10 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".tran {attempt[0]:.3g} {stop:.6g}",
         ".control",
         "set num_threads=1",
-        "save v(clk_out)",
+        " ".join(["save v(clk_out)", *(vector for _, vector in probes)]),
         "run",
         f"wrdata {waveform} v(clk_out)",
+        *(f"wrdata {path} {vector}" for path, vector in probes),
         ".endc",
         ".end",
     ]

@@ -130,6 +130,23 @@ def duty_cycle(times, values, level, start, stop):
     return 100.0 * sum(shares) / len(shares)
 
 
+def mean_value(times, values, start, stop):
+    """Time-weighted mean of a waveform over [start, stop], by the trapezoid rule on its own points."""
+    check_waveform(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the waveform")
+    area = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        area += 0.5 * (at_left + at_right) * (right - left)
+    return area / (stop - start)
+
+
 def period_deviation_pp(rising, start, stop):
     """Peak-to-peak spread of single periods in [start, stop], in percent of their mean."""
     spans = periods(rising, start, stop)

@@ -32,9 +32,11 @@ def main():
     stepped = step_toward_centre(code)
     stop = step_time + STEP_SETTLE
     name = "phased"
+    tap = name + "_tap.txt"
     loop.run(folder, name, lambda attempt: loop.deck(
         f"pipquietclock trimmed loop at code {code}", corner_temp, points,
-        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", attempt))
+        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", attempt,
+        [(tap, "v(xdut.tap)")]))
     times, values, rising = loop.rising_edges(folder, name + ".txt", corner_vdd)
     track = measure.frequency_track(rising)
 
@@ -46,6 +48,9 @@ def main():
     locked = by_supply[corner_vdd]
     # the step follows the last supply window, so that window is the level before it
     before = by_supply[list(windows)[-1]]
+    # reference voltage at the trimmed code, for the offset's share of the error
+    tap_times, tap_values = measure.read_wrdata(os.path.join(folder, tap))
+    print(f"vr_v = {measure.mean_value(tap_times, tap_values, *windows[corner_vdd]):.4f}")
     lock = measure.lock_time(track, loop.ENABLE, locked, 0.01, LOCK_END)
     print(f"start_excursion_pct = "
           f"{measure.largest_excursion_pct(track, loop.ENABLE, LOCK_END, TARGET_HZ):.2f}")

@@ -35,6 +35,9 @@ def fake_simulator(frequency_at_code, stall_first=False, drift_per_us=0.0):
             with open(f"{folder}/{name}.log", "w") as handle:
                 handle.write("doAnalyses: TRAN:  Timestep too small\n")
             return 1, True, [], f"{folder}/{name}.log"
+        for probe in re.findall(r"^wrdata (\S+) v\(xdut\.", text, re.M):
+            with open(f"{folder}/{probe}", "w") as handle:
+                handle.write(f"0 0.35\n{stop / 2:.12e} 0.35\n{stop:.12e} 0.35\n")
         with open(f"{folder}/{waveform}", "w") as handle:
             time, high = 0.0, False
             while time < stop:
@@ -78,6 +81,7 @@ def test_search_and_phases_of_a_slow_corner(bench_env, monkeypatch, capsys):
     assert float(figures["duty_pct"]) == pytest.approx(50.0, abs=0.5)
     assert float(figures["lock_us"]) < 0.5
     assert float(figures["settle_step_pct"]) < 1e-3
+    assert float(figures["vr_v"]) == pytest.approx(0.35)
     # four codes toward the centre
     assert int(figures["step_code"]) == int(figures["code"]) + 4
     assert calls == ["search_code15", "phased"]

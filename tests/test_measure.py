@@ -151,3 +151,13 @@ def test_largest_excursion_either_side_in_either_order():
     assert measure.largest_excursion_pct(track, 2.5e-6, 4e-6, 16e6) == pytest.approx(0.0)
     with pytest.raises(measure.MeasurementError):
         measure.largest_excursion_pct(track, 5e-6, 6e-6, 16e6)
+
+
+def test_mean_value_of_a_ramp_and_a_window_outside():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 1.0, 3.0]
+    assert measure.mean_value(times, values, 0.0, 1.0) == pytest.approx(0.5)
+    assert measure.mean_value(times, values, 0.5, 2.0) == pytest.approx((0.75 * 0.5 + 1.0) / 1.5)
+    assert measure.mean_value(times, values, 2.0, 4.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_value(times, values, 3.0, 5.0)
