@@ -39,9 +39,10 @@ GEAR = (0.4e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 method=gear")
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 
 # the search is short, so a stall costs little and it starts with the cheapest attempt; the long
-# runs start with the one that ran every long deck of the CI record through, at about 30% more CPU
-SEARCH_ATTEMPTS = (TRAP, GEAR, FINE_GEAR)
-ATTEMPTS = (FINE_GEAR, GEAR, TRAP)
+# runs start with the one that ran every long deck of the CI record through, at about 1.5 times the
+# CPU. GEAR comes last, because it stalled in half of its CI runs as a second attempt
+SEARCH_ATTEMPTS = (TRAP, FINE_GEAR, GEAR)
+ATTEMPTS = (FINE_GEAR, TRAP, GEAR)
 
 
 class BenchError(RuntimeError):

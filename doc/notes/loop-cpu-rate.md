@@ -26,3 +26,34 @@ Scratch runs of the sim deck at tt (8 us, schematic netlists of commit b2f80b9) 
 | trapezoidal, 0.4 ns, reltol 2e-5 (reference) | stalled at 6.82 us after 279 s | 40.9 s | 16.01899 MHz |
 
 A longer step saves only 10 to 4%, because the step is set by the error control at the ring's, the restorer's and the detector's edges, not by the step limit, and both longer steps stalled. The first attempt stays within 0.0042% of the reference. The CPU target of 20 s per simulated microsecond therefore has to come from the device count, which has not changed yet: the 74 static decoder devices of the tap selector keep five switches on at any code, which the gate-current limit of rtrim_supply_change needs (doc/notes/rtrim-selector-gate-current.md).
+
+## Where CI's CPU goes
+
+Each run folder of the clean-clone CI run of commit eed5373 was timed from its first to its last file, with one ngspice process a folder, so the figures below are minutes of one core under the run's own load (eight cores busy).
+
+| Bench | Corners or runs | Minutes |
+|---|---|---|
+| trimmed | 5 corners, search and phased run | 222.5 |
+| tempco | 2 temperatures | 58.7 |
+| vco | 5 corners | 14.9 |
+| sim | tt | 8.7 |
+| scdet | 5 corners | 7.5 |
+| ota_dc | 3 corners and 40 samples | 3.2 |
+| rtrim_codes, rtrim_tc | 5 corners each | 1.4 |
+| mirror_mc | 2 corners of 40 samples and 5 headroom runs | 1.3 |
+| faults | sim at tt, and ota_dc with its netlist and layout build | about 10 |
+
+The long loop runs (39 us phased, 25 us supplies) took 1,268 to 2,267 s with the fine gear attempt, 46 to 58 s of CPU a simulated microsecond under this load, while the 10 us searches took 312 to 389 s with the trapezoidal attempt (31 to 39 s/us). The loop benches are 87% of CI, and their phased runs alone are 70%.
+
+## Solver stalls in the CI record
+
+Seven clean-clone CI runs (commits c39aefb, ec37c00, 5f8ebe6, b2f80b9, 6336592, d6f0528 and eed5373, their build folders read after each run) give this record of the loop benches' attempts.
+
+| Attempt | Where used | Runs | Stalled |
+|---|---|---|---|
+| trapezoidal, 0.4 ns | searches, first | 49 | 14 (every ff and ff_hot search, whose decks are the same) |
+| trapezoidal, 0.4 ns | long runs, first (five of the CI runs) | 28 | 12 |
+| gear, 0.4 ns, abstol 1e-10 | second attempt | 26 | 13 |
+| gear, 0.25 ns, vntol 1e-5 | third attempt, then first for the long runs | 34 | 0 |
+
+A stall costs the run up to its stall time, and a stalled gear attempt at ff had cost 324 s before the third attempt started. The search therefore now goes from the trapezoidal attempt straight to the fine gear one, and the 0.4 ns gear attempt comes last in both orders. A run is repeated from its start, because ngspice keeps no state of a transient to resume from.
