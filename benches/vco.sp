@@ -3,7 +3,7 @@ vco: pqc_vco range, start from vpre, gain and supply step, with pqc_bias and pqc
 
 * supply through 1 ohm, the step source is set for each run
 vbase vsrc_base 0 {vdd}
-vstep vsrc vsrc_base pulse(0 0 1.5u 1n 1n 10u 20u)
+vstep vsrc vsrc_base pulse(0 0 1u 1n 1n 10u 20u)
 rsup vsrc vdd 1
 vivco vdd vdd_vco 0
 
@@ -58,10 +58,10 @@ destroy all
 * runs: 1 vpre with the supply step, 2 vctrl 0.3 V, 3 vdd - 0.3 V, 4 and 5 vpre -/+ 20 mV
 foreach run 1 2 3 4 5
   set vc = $vp
-  set tstop = 1.4u
+  set tstop = 0.9u
   set step = 0
   if $run eq 1
-    set tstop = 3u
+    set tstop = 1.8u
     set step = $dvs
   end
   if $run eq 2
@@ -80,8 +80,11 @@ foreach run 1 2 3 4 5
     set vc = $&vc
   end
   alter vctl dc = $vc
-  alter @vstep[pulse] = [ 0 $step 1.5u 1n 1n 10u 20u ]
-  tran 0.1n $tstop 0 0.1n
+  alter @vstep[pulse] = [ 0 $step 1u 1n 1n 10u 20u ]
+
+  * the ring settles within 0.2 us of enable and 0.15 us of the supply step,
+  * and its edges, not the 1 ns limit, set the time step
+  tran 1n $tstop 0 1n
 
   * rising edges of ck, counted first so that no measure below can fail
   let above = v(ck) gt $vh
@@ -123,8 +126,8 @@ foreach run 1 2 3 4 5
           let count = count + 1
         end
         if $run eq 1
-          if tk > 0.6u
-            if tk < 1.5u
+          if tk > 0.4u
+            if tk < 1u
               if nbefore eq 0
                 let tb0 = tk
               end
@@ -132,15 +135,15 @@ foreach run 1 2 3 4 5
               let nbefore = nbefore + 1
             end
           end
-          if tk > 2.3u
+          if tk > 1.3u
             if nafter eq 0
               let ta0 = tk
             end
             let ta1 = tk
             let nafter = nafter + 1
           end
-          if tprev > 1.1u
-            if tk < 2.5u
+          if tprev > 0.6u
+            if tk < 1.5u
               let per = tk - tprev
               let psum = psum + per
               let pcount = pcount + 1
@@ -169,10 +172,10 @@ foreach run 1 2 3 4 5
     echo "f_vpre_mhz = $&f0"
     let start_err = 100 * abs(freq / 16e6 - 1)
     echo "start_error_pct = $&start_err"
-    meas tran iavg avg vivco#branch from=$&tfirst to=1.5u
+    meas tran iavg avg vivco#branch from=$&tfirst to=1u
     let idd = iavg * 1e6
     echo "idd_ua = $&idd"
-    meas tran vravg avg xvco.vr from=$&tfirst to=1.5u
+    meas tran vravg avg xvco.vr from=$&tfirst to=1u
     echo "rail_v = $&vravg"
     let tfall = 0
     if nbefore > 3
