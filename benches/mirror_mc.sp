@@ -1,7 +1,8 @@
 mirror_mc: pqc_bias alone, I_R into the string and I_SC into the detector
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* high for the operating point, and low until 0.2 us in the start transient
+ven en 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 iib 0 ibias 1u
 
 * I_R into a kit rppd of about the string's 160 kOhm, so the string top follows the res corner
@@ -70,5 +71,18 @@ echo "headroom_mv = $&headroom_mv"
 * inversion level of the output units
 let gm_id_out = @n.x1.xmp1r.nsg13_lv_pmos[gm] / @n.x1.xmp1r.nsg13_lv_pmos[ids]
 echo "gm_id_out = $&gm_id_out"
+
+* start, the last time that I_R is outside 1% of its operating point, from enable
+* the comparison is written gt, since > in a let line redirects the output to a file
+set ir_final = "$&vir#branch"
+tran 10n 4u
+let outside = time * (abs(vir#branch / $ir_final - 1) gt 0.01)
+let last_outside = vecmax(outside)
+if last_outside > 3.9u
+  echo "error: I_R still outside 1% of its operating point at 3.9 us"
+  quit 1
+end
+let start_us = (last_outside - 0.2u) * 1e6
+echo "start_us = $&start_us"
 .endc
 .end

@@ -16,7 +16,7 @@ N 40 0 1885 0 {}
 N 40 600 1605 600 {}
 T {enable buffer} 100 -70 0 0 0.35 0.35 {}
 T {diode and cascode} 920 -70 0 0 0.35 0.35 {}
-T {pmos array, mirror fingers w=4u l=4u,
+T {pmos array, output fingers w=6u l=20u,
 cascode fingers w=16u l=1u} 1160 -45 0 0 0.2 0.2 {}
 T {output units} 1460 -70 0 0 0.35 0.35 {}
 T {bench current input} 60 405 0 0 0.35 0.35 {}
@@ -81,11 +81,11 @@ N 1000 50 1000 80 {}
 N 1000 110 1000 230 {}
 T {mirrors off
 while en is low} 1010 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 80 0 0 {name=MP1D model=sg13_lv_pmos spiceprefix=X w=8u l=4u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 180 0 0 {name=MP2D model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=2 m=1 as=10.88p ad=6.08p ps=65.36u pd=32.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=RC model=rppd spiceprefix=X w=0.5u l=150u b=0 m=1 body=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 380 0 0 {name=MNRS model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 480 0 0 {name=MNR model=sg13_lv_nmos spiceprefix=X w=0.56u l=8u ng=1 m=1 as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 80 0 0 {name=MP1D model=sg13_lv_pmos spiceprefix=X w=29.7u l=5u ng=5 m=1 as=6.534p ad=6.534p ps=37.84u pd=37.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 180 0 0 {name=MP2D model=sg13_lv_pmos spiceprefix=X w=160u l=0.5u ng=10 m=1 as=35.2p ad=30.4p ps=196.4u pd=163.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=RC model=rppd spiceprefix=X w=0.5u l=15u b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 380 0 0 {name=MNRS model=sg13_lv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 480 0 0 {name=MNR model=sg13_lv_nmos spiceprefix=X w=5.6u l=8u ng=10 m=1 as=1.232p ad=1.064p ps=11.12u pd=9.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1200 0 1200 50 {}
 N 1200 50 1200 80 {}
 N 1200 110 1200 150 {}
@@ -108,16 +108,33 @@ C {lab_wire.sym} 1200 440 0 0 {name=l10 lab=dr}
 C {lab_pin.sym} 1160 480 0 0 {name=l11 lab=vpre}
 N 1200 480 1200 510 {}
 N 1200 510 1200 600 {}
-T {diode, two units} 1300 70 0 0 0.2 0.2 {}
-T {cascode of the diode} 1300 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 290 0 0 {name=MNC model=sg13_lv_nmos spiceprefix=X w=1.68u l=8u ng=3 m=1 as=0.4032p ad=0.4032p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 290 0 0 {name=l21 lab=vpre}
+N 1060 245 1060 260 {}
+N 1060 245 1120 245 {}
+C {lab_pin.sym} 1120 245 0 1 {name=l22 lab=enb}
+N 1060 290 1120 290 {}
+C {lab_pin.sym} 1120 290 0 1 {name=l23 lab=vss}
+N 1060 320 1060 335 {}
+N 1060 335 1120 335 {}
+C {lab_pin.sym} 1120 335 0 1 {name=l24 lab=enb}
+T {channel dummy, takes up the
+charge that MNR's channel gives
+vpre when MNRS turns on} 900 345 0 0 0.2 0.2 {}
+T {diode at 11 uA on short
+fingers of the outputs'
+width and w/l, so that
+gp settles within 1 us} 1300 55 0 0 0.2 0.2 {}
+T {cascode of the diode,
+at the output density} 1300 170 0 0 0.2 0.2 {}
 T {about 86 mV of cascode
-bias at 1.12 uA, rppd since the
+bias at 11 uA, rppd since the
 drop of rhigh fell too far at 105 C} 1320 262 0 0 0.2 0.2 {}
 T {enable, doubles as
 the drain cascode} 1300 370 0 0 0.2 0.2 {}
-T {1.12 uA, two pmos
-units of 0.56 uA} 1300 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MP1R model=sg13_lv_pmos spiceprefix=X w=20u l=4u ng=5 m=1 as=4.4p ad=4.4p ps=26.2u pd=26.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {11.2 uA, ten fingers
+of 1.12 uA at MD's length} 1300 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MP1R model=sg13_lv_pmos spiceprefix=X w=30u l=20u ng=5 m=1 as=6.6p ad=6.6p ps=38.2u pd=38.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 180 0 0 {name=MP2R model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=5 m=1 as=17.6p ad=17.6p ps=98.2u pd=98.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1480 80 0 0 {name=l12 lab=gp}
 C {lab_pin.sym} 1480 180 0 0 {name=l13 lab=gc}
@@ -128,9 +145,10 @@ C {lab_wire.sym} 1520 140 0 0 {name=l14 lab=br}
 N 1520 180 1605 180 {}
 N 1605 0 1605 180 {}
 N 1520 210 1520 250 {}
-T {I_R, five units} 1620 70 0 0 0.2 0.2 {}
+T {I_R, five units,
+long for matching} 1620 62 0 0 0.2 0.2 {}
 T {cascode} 1620 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 80 0 0 {name=MP1S model=sg13_lv_pmos spiceprefix=X w=20u l=4u ng=5 m=1 as=4.4p ad=4.4p ps=26.2u pd=26.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 80 0 0 {name=MP1S model=sg13_lv_pmos spiceprefix=X w=30u l=20u ng=5 m=1 as=6.6p ad=6.6p ps=38.2u pd=38.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 180 0 0 {name=MP2S model=sg13_lv_pmos spiceprefix=X w=80u l=1u ng=5 m=1 as=17.6p ad=17.6p ps=98.2u pd=98.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1760 80 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} 1760 180 0 0 {name=l16 lab=gc}
