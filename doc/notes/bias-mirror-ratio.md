@@ -113,3 +113,5 @@ The trimmed bench's phased decks (signoff's folders for tt, ff and ss_cold, with
 | ss_cold, 4 | final | 15.8936 MHz | 5.39 us | 37.5% | 2.45 to 2.70 us | 398 s |
 
 At ss_cold the window from 2.20 to 2.45 us holds only two rising edges, whose single period gives 10.1 MHz (4u x 4u) and 10.2 MHz (final), so it does not set the departure. The start of the loop follows the amplifier's late PMOS cascode bias (loop-start-dip.md), which the bias cell does not change, and the window frequencies of the two cells agree within 0.08 MHz at tt and ff and within 0.3 MHz at ss_cold from enable on. The final frequency moves by 0.003% at tt, 0.003% at ff and 0.010% at ss_cold.
+
+The trim search decks of the same folders (code 15, 1.2 V, 27 C, 10 us, the search's first attempt, trapezoidal at 0.4 ns) were run at tt and ff with the final cell, and neither stalled. The window from 9 to 10 us read 16.01367 MHz at tt and 20.00969 MHz at ff, against 16.01413 and 20.01109 MHz in the signoff run that wrote the folders with the 4u x 4u cell, so the search picks code 15 and code 30 as before. They took 365 and 415 s of CPU.
