@@ -281,9 +281,9 @@ set row_mirror [list \
     [pfinger M7C 8 1 p y7 vcp] \
     [pfinger M8C 8 1 out y8 vcp] \
     [pfinger MP1 8 1 vcp pb vcp] \
-    [pfinger MP2 1 16 pb vdd vcp] \
+    [pfinger MP2 1 16 pb pt vcp] \
     [pfinger MOFF1 0.5 0.5 ib vdd enh] \
-    [pfinger MOFF3 0.5 0.5 vcp vdd enh] \
+    [pfinger MOFF4 1 0.5 pt vdd enb] \
     [pfinger MENP 0.15 1 enb vdd en] \
     [pfinger MEHP 0.3 0.13 enh vdd enb]]
 
@@ -331,6 +331,7 @@ set row_bias [list \
     [nfinger MN2 1 16 nb vss vcn] \
     [nfinger MN4 1 16 nr vss vcn] \
     [nfinger MOFF2 0.5 0.5 vcn vss enb] \
+    [nfinger MOFF3 0.5 0.5 vcp vss enb] \
     [nfinger MENN 0.3 0.13 enb vss en] \
     [nfinger MEHN 0.3 0.13 enh vss enb]]
 

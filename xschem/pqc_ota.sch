@@ -28,8 +28,12 @@ branch off, long l
 for low leakage} 230 140 0 0 0.2 0.2 {}
 T {en low: nmos
 cascodes off} 670 560 0 0 0.2 0.2 {}
-T {en low: pmos
-cascodes off} 1430 340 0 0 0.2 0.2 {}
+T {en low: vcp at vss, so the
+pmos cascodes conduct
+before vcn comes up} 1430 560 0 0 0.2 0.2 {}
+T {en low: replica diode
+off, w = 1 um drops
+about 1 mV at 0.25 uA} 1430 140 0 0 0.2 0.2 {}
 T {diode, 1 uA from ib
 over two units} 450 140 0 0 0.2 0.2 {}
 T {diode, second unit} 670 140 0 0 0.2 0.2 {}
@@ -158,8 +162,10 @@ N 920 475 1130 475 {}
 N 660 475 660 490 {}
 N 660 520 660 550 {}
 N 660 550 660 820 {}
-N 1170 0 1170 70 {}
-N 1170 70 1170 100 {}
+N 1170 40 1170 70 {}
+N 1170 100 1175 100 {}
+N 1175 100 1175 55 {}
+N 1175 55 1195 55 {}
 N 1170 130 1170 270 {}
 N 1170 300 1175 300 {}
 N 1175 300 1175 255 {}
@@ -178,9 +184,12 @@ N 1170 700 1170 730 {}
 N 1170 730 1170 820 {}
 N 1130 475 1130 520 {}
 N 1130 520 1130 700 {}
-N 1420 0 1420 270 {}
-N 1420 270 1420 300 {}
-N 1420 330 1420 410 {}
+N 1420 0 1420 70 {}
+N 1420 70 1420 100 {}
+N 1420 130 1420 230 {}
+N 1420 410 1420 490 {}
+N 1420 520 1420 550 {}
+N 1420 550 1420 820 {}
 N 1170 410 1420 410 {}
 N 1660 0 1660 70 {}
 N 1660 70 1660 100 {}
@@ -327,7 +336,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MEHP model=sg13_lv_pmos spicepr
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 700 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MOFF1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=MOFF2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MOFF3 model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MOFF3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MOFF4 model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 100 0 0 {name=MB1 model=sg13_lv_pmos spiceprefix=X w=8u l=8u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 100 0 0 {name=MB2 model=sg13_lv_pmos spiceprefix=X w=8u l=8u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 100 0 0 {name=MT1 model=sg13_lv_pmos spiceprefix=X w=8u l=8u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -372,7 +382,7 @@ C {lab_wire.sym} 300 610 0 1 {name=l3 lab=enb}
 C {lab_pin.sym} 540 610 0 1 {name=l4 lab=enh}
 C {lab_pin.sym} 180 100 0 0 {name=l5 lab=enh}
 C {lab_pin.sym} 620 520 0 0 {name=l6 lab=enb}
-C {lab_pin.sym} 1380 300 0 0 {name=l7 lab=enh}
+C {lab_pin.sym} 1380 520 0 0 {name=l7 lab=enb}
 C {lab_pin.sym} 945 255 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 945 565 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1195 255 0 1 {name=l11 lab=vdd}
@@ -414,3 +424,7 @@ C {lab_pin.sym} 3320 520 0 0 {name=l50 lab=vcn}
 C {lab_pin.sym} 3385 565 0 1 {name=l51 lab=vss}
 C {lab_wire.sym} 3360 640 0 1 {name=l52 lab=x5}
 C {lab_pin.sym} 3320 700 0 0 {name=l53 lab=d1}
+C {lab_pin.sym} 1380 100 0 0 {name=l54 lab=enb}
+C {lab_pin.sym} 1420 230 0 1 {name=l55 lab=pt}
+C {lab_pin.sym} 1170 40 0 0 {name=l56 lab=pt}
+C {lab_pin.sym} 1195 55 0 1 {name=l57 lab=vdd}
