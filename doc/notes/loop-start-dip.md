@@ -30,7 +30,11 @@ The loop was then run from enable to 8 us with the extracted amplifier, in copie
 | ff | new | 13.9% (18.2 MHz, first window) | 14.2% | 3.18 us | 448 s |
 | ss_cold | old | 38.0% (9.9 MHz at 2.45 us) | 38.2% | 5.41 us | 421 s |
 | ss_cold | new | 18.5% (13.1 MHz at 1.7 us) | 20.6% | 3.90 us | 394 s |
+| ss | old | 28.1% (11.5 MHz at 2.2 us) | 28.1% | 3.92 us | 297 s |
+| ss | new | 12.8% (14.0 MHz at 1.7 us) | 13.0% | 3.06 us | 378 s |
+| ff_hot | old | 28.1% (20.5 MHz at 2.45 us) | 28.9% | 4.40 us | 297 s |
+| ff_hot | new | 24.7% (20.0 MHz, first window) | 28.9% | 4.59 us | 387 s |
 
-The first window of the new cut holds the ring's start from the replica point, before the loop acts. The lowest window is 14.3 MHz at tt and 14.6 MHz at ff. The rest of the dip comes from the turnaround mirror's gate p. When vcp rises from vss, M7C couples p above vdd (1.32 V at tt), and p must be pulled down to 0.65 V by M6C before M8 sources.
+The first window of the new cut holds the ring's start from the replica point, before the loop acts, and so does the largest point of the track at tt (19.4 MHz at 0.36 us) and at ff_hot (20.6 MHz at 0.35 us). At ff_hot the old cut's jump reached the same 20.6 MHz at 2.6 us, so that corner's figure is now set by the ring's first periods, not by the amplifier. The first periods are about 0.7 MHz faster than before, because the rising vcp lets M8 source briefly and VCTRL rises by about 5 mV more in the first 0.3 us. The lowest window is 14.3 MHz at tt and 14.6 MHz at ff. At ff_hot the tap and vc were still rising at 8 us, so the lock time there is taken against a level that had not settled. The rest of the dip comes from the turnaround mirror's gate p. When vcp rises from vss, M7C couples p above vdd (1.32 V at tt), and p must be pulled down to 0.65 V by M6C before M8 sources.
 
 The amplifier's rows did not move (ota_dc, extracted, signoff sim). The gm flatness is 2.93, 2.94, 2.67, 2.73 and 3.13% at tt, ss, ss_cold, ff and ff_hot, A0 is 67.8 dB at tt and 64.3 dB at ff_hot, and the supply current is 3.51 uA at tt (3.53 uA at ff_hot, 9 nA above the old cut). The offset sigma over 40 samples reads 1.12 mV against 0.875 mV before, although no device of the signal path changed. Magic numbers the devices of the new cut in another order, so each device draws other mismatch values under the same seeds. With the new netlist's devices put back in the old order (MOFF4 in the old MOFF3's place, the new MOFF3 last), the 40 samples give 0.875 mV again and no sample moves by more than 1.2 uV (scratch runs of the signoff sample decks, 135 s). The current with en low rises from 0.76 to 1.53 nA at tt and from 18 to 28 nA at ff_hot, because the replica diode now leaks through MOFF4 into the held-low vcp.
