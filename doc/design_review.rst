@@ -85,8 +85,8 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL3
      - serious
      - Mirror ratio. I_SC/I_R has a mismatch sigma of 0.46% (40 samples of pqc_bias at tt), whose 3 sigma of 1.4% sits on every part and is removed by no per-corner trim. The mirror devices also left saturation at 1.08 V at ss and ff_hot.
-     - Short, wide cascode fingers and an rppd cascode bias restore the saturation at every corner. Longer mirror units (6 um by 20 um fingers) bring the sigma to 0.11% at tt and 0.13% at ss_cold, but their gate area slows the bias start to about 7.9 us, which moved the trim search's code at ff, so they wait for a faster start (doc/notes/bias-mirror-ratio.md).
-     - Rows ``mirror_ratio_sigma`` (``mirror_mc`` bench, 40 fixed-seed samples at tt and ss_cold, still missed and pending) and ``mirror_headroom`` (every corner at 1.08 V).
+     - Short, wide cascode fingers and an rppd cascode bias restore the saturation at every corner. The mirror units are 6 um by 20 um fingers, which bring the sigma to 0.11% at tt and 0.13% at ss_cold. Their gate area would slow the bias start to about 7.9 us with the first cut's diode current, so the diode runs at the current of twenty output fingers in five short fingers of about the same gate area, with its cascode and leg scaled to match, and I_R settles within 0.9 us of enable at every corner (doc/notes/bias-mirror-ratio.md).
+     - Rows ``mirror_ratio_sigma`` (``mirror_mc`` bench, 40 fixed-seed samples at tt and ss_cold), ``mirror_headroom`` and ``bias_start`` (every corner at 1.08 V).
    * - RL4
      - serious
      - Trim selector. The tree of 134 transmission-gate devices was half the loop's devices, and binary segments shorted by switches would put one step of switch resistance into the reference current.
@@ -95,13 +95,13 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RL5
      - serious
      - Corners without a figure. The phased run stalled at ff_hot on every solver attempt, always on a flip of the VCO's level restorer, whose comparator output reached only about 0.77 V and left the next inverter ratioed with static current.
-     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip at tt with gear integration, with or without 5 fF wire loads on its four internal nodes. A stall point moves with any change of the deck, and no setting has run every deck through, so a stalled run is repeated from the start with other settings. Long runs start with gear at 0.25 ns, which has run every long deck of the record through, and the search with trapezoidal integration. The detector bench runs every corner through with gmin and abstol in its netlist options.
+     - The restorer is a cross-coupled latch with a current limit on each pull-up, whose outputs swing rail to rail with leakage only between edges. Later stalls still fell on the latch's flip at tt with gear integration, with or without 5 fF wire loads on its four internal nodes. A stall point moves with any change of the deck, and no setting has run every deck through, so a stalled run is repeated from the start with other settings. Long runs start with gear at 0.25 ns, which has run every long deck of the record through, and the search with trapezoidal integration, then gear at 0.25 ns (doc/notes/loop-cpu-rate.md gives the record of stalls). The detector bench runs every corner through with gmin and abstol in its netlist options.
      - Row ``vco_restorer_static`` at every corner, and every loop and detector row printing a figure at all five corners. No minimal deck shows the simulator at fault yet.
    * - RL6
      - moderate
      - Start. After enable the frequency first falls to 12.8 MHz and then rises to 21.5 MHz before it settles, although VCTRL starts at vpre.
-     - The node that moves first is to be found, and the start kept within 30% of 16 MHz.
-     - The ``trimmed`` bench prints the largest excursion from 16 MHz during the lock phase (``start_excursion_pct``). The node that moves first is the amplifier's PMOS cascode bias, which settles about 1 us after the NMOS one, so the output sinks and then sources a surge. The fix is not made yet (listed as pending under ``review_start_excursion``).
+     - The node that moved first was the amplifier's PMOS cascode bias vcp, which the enable switch held at vdd and which settled about 1 us after the NMOS one, so the output sank and then sourced a surge. vcp is now held at vss while EN is low, with a switch that opens its replica diode so that no current flows, and after enable it comes up within about 0.3 us, before vcn (doc/notes/loop-start-dip.md).
+     - The ``trimmed`` bench prints the largest excursion from 16 MHz during the lock phase (``start_excursion_pct``) at every corner.
    * - RL7
      - moderate
      - Planted bias fault and the model. The model reads the faulty mirror ratio from the bias block's run, so it agrees with the faulty loop and a fault on model_agreement is never caught.

@@ -37,12 +37,16 @@ SEARCH_STOP = 10.0e-6
 TRAP = (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
 GEAR = (0.4e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 method=gear")
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
+# the last two are tighter than TRAP, whose frequency stays within 0.005% of a run at reltol 2e-5
+FINE_TRAP = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=trap")
+FINER_GEAR = (0.2e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 vntol=1e-5 method=gear")
 
 # the search is short, so a stall costs little and it starts with the cheapest attempt; the long
 # runs start with the one that ran every long deck of the CI record through, at about 1.5 times the
-# CPU. GEAR comes last, because it stalled in half of its CI runs as a second attempt
-SEARCH_ATTEMPTS = (TRAP, FINE_GEAR, GEAR)
-ATTEMPTS = (FINE_GEAR, TRAP, GEAR)
+# CPU. The fine gear attempt stalled in the search at ff once the amplifier's start was changed, so
+# two more attempts follow the three of the record
+SEARCH_ATTEMPTS = (TRAP, FINE_GEAR, GEAR, FINE_TRAP, FINER_GEAR)
+ATTEMPTS = (FINE_GEAR, TRAP, GEAR, FINE_TRAP, FINER_GEAR)
 
 
 class BenchError(RuntimeError):

@@ -19,3 +19,7 @@ The clean-clone CI run of commit b2f80b9, with the trimmed bench's 120-minute ti
 A stall point moves with any change of the deck, even of the saved vectors: with the bias mirror's longer units the trapezoidal sim deck at tt stopped at 6.24 us in a scratch run that saved every node, and a run of the same options that saved only the clock went through. Scratch runs of the CI decks of commit b2f80b9 with gear at 0.4 ns, reltol 1e-4, gmin 1e-11 and abstol 1e-10 ran the phased runs at ss, ss_cold, ff and ff_hot and the ff search through (33.5 to 40.6 s of CPU a simulated microsecond under load, and within 0.016% of the completed third attempts), but stopped the tt sim deck at 2.84 us. No setting has run every deck through, so the attempt order follows the record. Over the CI runs and these scratch runs, gear at 0.25 ns with reltol 1e-4 and vntol 10 uV ran every long deck that reached it (ss, ss_cold and ff phased, the tt sim deck), at about 30% more CPU than the trapezoidal attempt, while the trapezoidal attempt stalled in four of the five phased runs. The long runs (phased, tempco's supplies) therefore start with the fine gear attempt and fall back to gear at 0.4 ns and then to the trapezoidal one, the 5.7 us search starts with the trapezoidal attempt, and the sim deck, which can make only one attempt, uses the fine gear settings.
 
 In the clean-clone CI runs of commits d6f0528 and eed5373, with the amplifier extracted, the long runs started with the fine gear attempt and every phased run and both tempco runs went through on it at all corners. The ff search, which ff_hot shares, stalled with the trapezoidal attempt in both runs, went through on gear at 0.4 ns when it was 5.7 us long, and stalled on gear too once it was 10 us long, so that its third attempt ran it through. The sim deck, with the fine gear settings, ran through in both.
+
+## The fine gear attempt stalls too
+
+With the amplifier's new start and the fast-start bias cell, the search at ff and ff_hot (one deck) stalled with the trapezoidal attempt at 4.43 us and with the fine gear attempt at 5.42 us, the first stall of that attempt in any run, and ran through with the 0.4 ns gear attempt (signoff sim of the trimmed bench at ff and ff_hot, commit fb8a605 with the amplifier of ee8fa30). Scratch copies of the same deck ran through with two more attempts: trapezoidal at 0.25 ns with vntol 1e-5 (467 s of CPU, 20.00981 MHz) and gear at 0.2 ns with abstol 1e-10 and vntol 1e-5 (571 s, 20.01008 MHz), against 20.01013 MHz from the gear attempt. Both are now the fourth and fifth attempts of every loop run.
