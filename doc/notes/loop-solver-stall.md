@@ -22,4 +22,4 @@ In the clean-clone CI runs of commits d6f0528 and eed5373, with the amplifier ex
 
 ## The fine gear attempt stalls too
 
-With the amplifier's new start and the fast-start bias cell, the search at ff and ff_hot (one deck) stalled with the trapezoidal attempt at 4.43 us and with the fine gear attempt at 5.42 us, the first stall of that attempt in any run, and ran through with the 0.4 ns gear attempt (signoff sim of the trimmed bench at ff and ff_hot, commit fb8a605 with the amplifier of ee8fa30). Scratch copies of the same deck ran through with two more attempts: trapezoidal at 0.25 ns with vntol 1e-5 (467 s of CPU, 20.00981 MHz) and gear at 0.2 ns with abstol 1e-10 and vntol 1e-5 (571 s, 20.01008 MHz), against 20.01013 MHz from the gear attempt. Both are now the fourth and fifth attempts of every loop run.
+With the amplifier's new start and the fast-start bias cell, the search at ff and ff_hot (one deck) stalled with the trapezoidal attempt at 4.43 us and with the fine gear attempt at 5.42 us, the first stall of that attempt in any run, and ran through with the 0.4 ns gear attempt (signoff sim of the trimmed bench at ff and ff_hot on the cells of merge commit ee8fa30, which holds both changes). Scratch copies of the same deck ran through with two more attempts: trapezoidal at 0.25 ns with vntol 1e-5 (467 s of CPU, 20.00981 MHz) and gear at 0.2 ns with abstol 1e-10 and vntol 1e-5 (571 s, 20.01008 MHz), against 20.01013 MHz from the gear attempt. Both are now the fourth and fifth attempts of every loop run.
