@@ -20,10 +20,10 @@ The bias current cancels, and the supply cancels to first order because both mir
 
 | Cell | Contents |
 |---|---|
-| pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC, sink for the amplifier bias |
+| pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC whose diode runs at four times their current for a fast start, sink for the amplifier bias |
 | pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, two ranks of NMOS selector switches driven by static NOR decoders of the trim bits |
 | pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
-| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror |
+| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror whose cascode bias is held at vss while EN is low |
 | pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
 | pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, cross-coupled latch with current-limited pull-ups that restores full swing |
 | pqc_buf | tapered inverters for the 100 fF load |
@@ -34,7 +34,7 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 
 | Quantity | Value | Note |
 |---|---|---|
-| I_R, I_SC | 2.8 uA each | five units each of one PMOS array, cascoded |
+| I_R, I_SC | 2.8 uA each | five 6 um by 20 um PMOS units each, cascoded, fed from a diode of five short fingers at 11 uA |
 | R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient; four tap switches and one group switch on at any code |
 | C_S, C_H | 1 pF, 10 pF | the detector runs from the ring clock divided by two, so its phases have 50% duty |
 | C_R | 10 pF on the tap | gives the reference the detector's pole, for the start and for trim steps |
