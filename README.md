@@ -76,7 +76,7 @@ The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at 
 
 ![Lock from enable](doc/lock_tt.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit c39aefb (`make sim CORNER=tt TEMP=27 VDD=1.2`, schematic amplifier). After enable the frequency falls to about 12.6 MHz and overshoots to about 21 MHz before it settles. The amplifier's PMOS cascode bias comes up about 1 us after its NMOS one, so the output first sinks and then sources a surge (doc/notes/loop-start-dip.md). In the run of commit eed5373, with the amplifier extracted, lock within 1% comes at 5.1 us at tt.
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit 28e0dd5 (`make sim CORNER=tt TEMP=27 VDD=1.2`, amplifier extracted). The ring starts at 19.4 MHz for its first two periods, before the loop acts, falls to 14.2 MHz at 1.8 us while the turnaround mirror's gate settles, and is within 1% of its final 16.014 MHz from 3.95 us.
 
 ## Amplifier layout
 
@@ -100,9 +100,8 @@ The figures below are from `make layout` at commit ca70acc, on the drawn layout.
 ## Known limitations
 
 - The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 33 to 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (325 CPU-minutes and 61 minutes on 8 cores in the clean-clone run of commit eed5373, see `signoff/pending`, ci_time).
-- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to three attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run every long deck through, because signoff reads a stall in its log as a failed run.
-- After enable the clock departs from 16 MHz by up to 53% (ff) before it settles, because the amplifier's PMOS cascode bias comes up late (see `signoff/pending`, review_start_excursion).
-- The VCO's top frequency at ss is below its own 30 MHz target (see `signoff/pending`).
+- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to five attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run most long decks through, because signoff reads a stall in its log as a failed run.
+- The VCO's top frequency at ss is below its own 30 MHz target, and three recorded attempts found no branch that raises it without moving the VCO gain at the lock point (doc/notes/vco-range-high.md).
 - The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.
 - Only pqc_ota is drawn. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
 
