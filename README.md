@@ -74,6 +74,8 @@ Every figure below is from the clean-clone CI run of commit eed5373 named in [do
 
 The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
 
+The error after trim with mismatch, a calculation from the mirror and offset samples added to each corner's loop error, is in [doc/mismatch-error.md](doc/mismatch-error.md), written by `tools/mismatch_error.py` from a CI run's spec folder.
+
 ![Lock from enable](doc/lock_tt.png)
 
 The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit 28e0dd5 (`make sim CORNER=tt TEMP=27 VDD=1.2`, amplifier extracted). The ring starts at 19.4 MHz for its first two periods, before the loop acts, falls to 14.2 MHz at 1.8 us while the turnaround mirror's gate settles, and is within 1% of its final 16.014 MHz from 3.95 us.
