@@ -76,7 +76,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - serious
      - CI cost. The first loop's clean-clone CI run took 259 CPU-minutes (50.5 minutes on 8 cores), which a 2-core machine cannot finish in two hours. The loop cost about 30 s of CPU a simulated microsecond alone, and the trimmed bench simulated 56.5 us at seven points.
      - One search run at code 15, the sim bench cut to 10 us, the stretch row on its own short bench (``tempco``), and device counts cut in the tap selector, the detector's divider and non-overlap logic and the VCO's restorer. The trim search runs at a 0.4 ns step with trapezoidal integration, within 0.005% of a run at reltol 2e-5. A longer step saved only 4 to 10% and stalled, because the error control at the edges sets the step (doc/notes/loop-cpu-rate.md).
-     - The CPU time of every bench in the closing note. The CI run is still over 120 CPU-minutes (listed as pending under ``ci_time``).
+     - The CPU time of every bench in the closing note and in doc/notes/loop-cpu-rate.md. The clean-clone CI run of commit 28e0dd5 took 338 CPU-minutes and 79 minutes on 8 cores, still over its budget (listed as pending under ``ci_time``). Half the detector capacitance shortened lock but not the tails that set the phase lengths (doc/notes/loop-detector-pole.md).
    * - RL2
      - serious
      - Settling inside the phased run. At tt the loop is still 0.1% high 6 to 8 us after enable, at ss and ff the parted zero and pole leave a tail of about 1.3 us, and a supply window cut to 2.5 us reads 0.1 to 0.3% off.

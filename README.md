@@ -54,22 +54,24 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit eed5373 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`, and `signoff/pqc_ota.toml` in SIGNOFF PASS. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+Every figure below is from the clean-clone CI run of commit 28e0dd5 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`, and `signoff/pqc_ota.toml` in SIGNOFF PASS. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
 | function_typical | 15.52 to 16.48 MHz | 16.014 MHz (tt, code 15) | met |
-| supply_current | 200 uA | 40.7 uA (tt) | met |
+| supply_current | 200 uA | 50.8 uA (tt) | met |
 | locked_frequency | 3% | 0.95% (ff_hot, code 30) | met at all five corners |
-| supply_shift | 0.3% | 0.064% (ff) | met at all five corners |
-| ripple | 2% | 0.73% (ss_cold) | met at all five corners |
-| lock_time | 15 us | 5.41 us (ss_cold) | met at all five corners |
+| supply_shift | 0.3% | 0.070% (ff) | met at all five corners |
+| ripple | 2% | 0.75% (ss_cold) | met at all five corners |
+| lock_time | 15 us | 4.41 us (ff_hot) | met at all five corners |
 | function (duty) | 40 to 60% | 48.72 to 50.77% | met at all five corners |
-| stability (overshoot) | 20% | 18.9% (ff) | met at all five corners |
-| ota_offset_sigma | 2 mV | 0.87 mV (tt, 40 samples, extracted) | met |
+| stability (overshoot) | 20% | 19.4% (ff) | met at all five corners, with 0.6 points of margin at ff |
+| ota_offset_sigma | 2 mV | 1.12 mV (tt, 40 samples, extracted) | met, over the plan's 1.0 mV budget (see `signoff/pending`) |
 | ota_gm_flatness | 10% | 3.13% (ff_hot, extracted) | met |
-| temperature_stretch | 2% (stretch) | 0.19% (tt, -40 C) | met |
-| mirror_ratio_sigma (own) | 0.2% | 0.56% (ss_cold, 40 samples) | missed, pending |
+| temperature_stretch | 2% (stretch) | 0.20% (tt, -40 C) | met |
+| mirror_ratio_sigma (own) | 0.2% | 0.125% (ss_cold, 40 samples) | met |
+| bias_start (own) | 1.5 us | 0.87 us (ss, 1.08 V) | met at all five corners |
+| vco_range_high (own) | 30 MHz | 27.6 MHz (ss) | missed, three attempts recorded |
 | model_agreement, jitter_stretch, logic rows | | | not built yet |
 
 The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
@@ -101,7 +103,7 @@ The figures below are from `make layout` at commit ca70acc, on the drawn layout.
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 33 to 40 s when several run at once. The trimmed bench simulates 44.7 us a corner, so the whole CI run is over its 120 CPU-minute budget (325 CPU-minutes and 61 minutes on 8 cores in the clean-clone run of commit eed5373, see `signoff/pending`, ci_time).
+- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 35 to 55 s when several run at once. The trimmed bench simulates 49 us a corner, so the whole CI run is over its 120 CPU-minute budget (338 CPU-minutes and 79 minutes on 8 cores in the clean-clone run of commit 28e0dd5, see `signoff/pending`, ci_time).
 - ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to five attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run most long decks through, because signoff reads a stall in its log as a failed run.
 - The VCO's top frequency at ss is below its own 30 MHz target, and three recorded attempts found no branch that raises it without moving the VCO gain at the lock point (doc/notes/vco-range-high.md).
 - The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.

@@ -57,3 +57,21 @@ Seven clean-clone CI runs (commits c39aefb, ec37c00, 5f8ebe6, b2f80b9, 6336592, 
 | gear, 0.25 ns, vntol 1e-5 | third attempt, then first for the long runs | 34 | 0 |
 
 A stall costs the run up to its stall time, and a stalled gear attempt at ff had cost 324 s before the third attempt started. The search therefore now goes from the trapezoidal attempt straight to the fine gear one, and the 0.4 ns gear attempt comes last in both orders. A run is repeated from its start, because ngspice keeps no state of a transient to resume from.
+
+## The CI run of commit 28e0dd5
+
+With the fast-start bias cell and the amplifier's new start, the clean-clone CI run of commit 28e0dd5 took 338 CPU-minutes and 79.3 minutes on 8 cores (`/usr/bin/time` around `.ci/run`). Timed from each run folder's first to its last file, as above:
+
+| Bench | Minutes | Note |
+|---|---|---|
+| trimmed | 230.0 | tt 70.8, ff 47.4, ff_hot 41.8, ss_cold 37.3, ss 32.8 |
+| tempco | 77.4 | -40 C 47.5, 105 C 29.9 |
+| sim | 7.9 | |
+| scdet | 5.9 | |
+| vco | 4.4 | 14.9 before its 1 ns step limit and shorter runs (doc/notes/vco-bench-cpu.md) |
+| ota_dc | 2.6 | |
+| rtrim_codes, rtrim_tc | 0.9 | |
+| mirror_mc | about 1 | |
+| faults | 7.7 | the planted faults' runs, 462 s |
+
+Thirteen runs stalled: every search at 27 C with the trapezoidal attempt (tt, ff, ff_hot and both tempco searches), the ff and ff_hot searches again with the fine gear attempt, the phased run at ff with the fine gear attempt, the tempco supplies at -40 C twice, and the phased run at tt three times (fine gear at 30.33 us, trapezoidal at 8.86 us, gear at 13.92 us) before the trapezoidal attempt at 0.25 ns ran it through. The stalled attempts cost tt about 40 minutes of its 70.8.
