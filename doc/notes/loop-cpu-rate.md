@@ -74,4 +74,4 @@ With the fast-start bias cell and the amplifier's new start, the clean-clone CI 
 | mirror_mc | about 1 | |
 | faults | 7.7 | the planted faults' runs, 462 s |
 
-Thirteen runs stalled: every search at 27 C with the trapezoidal attempt (tt, ff, ff_hot and both tempco searches), the ff and ff_hot searches again with the fine gear attempt, the phased run at ff with the fine gear attempt, the tempco supplies at -40 C twice, and the phased run at tt three times (fine gear at 30.33 us, trapezoidal at 8.86 us, gear at 13.92 us) before the trapezoidal attempt at 0.25 ns ran it through. The stalled attempts cost tt about 40 minutes of its 70.8.
+Thirteen runs stalled: the trapezoidal attempt of the searches at tt, ff and ff_hot and of both tempco searches, the ff and ff_hot searches again with the fine gear attempt, the phased run at ff with the fine gear attempt, the tempco supplies at -40 C twice, and the phased run at tt three times (fine gear at 30.33 us, trapezoidal at 8.86 us, gear at 13.92 us) before the trapezoidal attempt at 0.25 ns ran it through. The stalled attempts cost tt about 40 minutes of its 70.8.
