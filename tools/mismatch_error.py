@@ -49,10 +49,13 @@ def reference_voltage(spec, corner):
     return float(found[0])
 
 
+def offset_share_pct(offset_sigma_mv, vr_v):
+    return 100.0 * offset_sigma_mv * 1e-3 / vr_v
+
+
 def combined_3sigma_pct(mirror_sigma_pct, offset_sigma_mv, vr_v):
     """Three sigma of the two independent mismatch terms, in percent of f."""
-    offset_pct = 100.0 * offset_sigma_mv * 1e-3 / vr_v
-    return 3.0 * math.hypot(mirror_sigma_pct, offset_pct)
+    return 3.0 * math.hypot(mirror_sigma_pct, offset_share_pct(offset_sigma_mv, vr_v))
 
 
 def table(spec):
@@ -67,7 +70,7 @@ def table(spec):
             raise InputError(f"no locked_frequency at {corner}") from missing
         vr = reference_voltage(spec, corner)
         spread = combined_3sigma_pct(mirror, offset, vr)
-        lines.append((corner, error, vr, 100.0 * offset * 1e-3 / vr, spread, error + spread))
+        lines.append((corner, error, vr, offset_share_pct(offset, vr), spread, error + spread))
     return mirror, offset, lines
 
 
