@@ -13,7 +13,7 @@ temp_ss_cold := -40
 temp_ff := -40
 temp_ff_hot := 105
 
-.PHONY: all netlists sim ripple ota-mc crossings gds layout model test signoff clean check-args
+.PHONY: all netlists sim ripple reenable ota-mc crossings gds layout model test signoff clean check-args
 
 all: netlists
 
@@ -40,15 +40,21 @@ sim: check-args netlists gds
 	signoff sim $(CONFIG) sim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 \
 		--out build/sim/$(CORNER)
 
-# the trimmed bench locks at the corner, then applies the ripple burst
-# the corner's own temperature is given so that the stretch row adds no runs at other temperatures
-ripple: check-args netlists gds
-	@mkdir -p build/ripple
-	signoff sim $(CONFIG) trimmed --corner $(CORNER) --at temp=$(temp_$(CORNER)) --samples 0 \
-		--out build/ripple/$(CORNER) > build/ripple/$(CORNER).log
-	@cat build/ripple/$(CORNER).log
-	@grep -q 'ripple_pp_pct=' build/ripple/$(CORNER).log || { echo "ripple: no figure printed"; exit 1; }
-	@echo "peak-to-peak period deviation at $(CORNER): $$(grep -o 'ripple_pp_pct=[^,]*' build/ripple/$(CORNER).log | cut -d= -f2) %"
+# parts of the trimmed bench at the corner's own temperature: the search, lock and ripple burst
+# (ripple), or the search, lock, 1 us disable and second lock (reenable); signoff judges every row
+# of the bench and so ends unmet, while the recipe shows the bench's lines as they come
+figure_ripple := ripple_pp_pct
+figure_reenable := lock_again_us
+
+ripple reenable: check-args netlists gds
+	@rm -rf build/$@/$(CORNER)
+	@mkdir -p build/$@
+	@{ signoff sim $(CONFIG) trimmed -D phases=$@ --corner $(CORNER) --at temp=$(temp_$(CORNER)) --samples 0 \
+		--out build/$@/$(CORNER) > build/$@/$(CORNER).log 2>&1 & \
+	  $(PYTHON) tools/follow.py $$! build/$@/$(CORNER) $(figure_$@); echo $$? > build/$@/$(CORNER).status; } \
+	  | tee build/$@/$(CORNER).steps
+	@[ "$$(cat build/$@/$(CORNER).status)" = 0 ] || { echo "$@: no $(figure_$@) printed, see build/$@/$(CORNER).log"; exit 1; }
+	@echo "$(figure_$@) at $(CORNER): $$(grep '^$(figure_$@) = ' build/$@/$(CORNER).steps | cut -d' ' -f3)"
 
 ota-mc: netlists gds
 	signoff sim $(CONFIG) ota_dc --corner tt --samples 40 --out build/ota-mc

@@ -19,8 +19,7 @@ EDGE = 1.0e-9
 RAMP = 0.5e-6
 WINDOW = 1.0e-6
 
-# a window is read only when the 0.5 us before it gives the same frequency
-SETTLE_SPAN = 0.5e-6
+# a window is read only when the window of equal count before it gives the same frequency
 SETTLE_PCT = 0.02
 
 # the search window only picks the code, so it is held to an eighth of a 1.645% step; the slow
@@ -80,8 +79,18 @@ def trim_sources(code_points, vdd):
     return lines
 
 
-def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0], probes=()):
-    """probes are (file, vector) pairs written beside the clock."""
+def enable_points(times=(ENABLE,)):
+    """EN toggling at each of times, starting low, with 1 ns edges, as shares of the drive level."""
+    points, level = [(0, 0)], 0
+    for time in times:
+        points += [(time, level), (time + EDGE, 1 - level)]
+        level = 1 - level
+    return points
+
+
+def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0], probes=(),
+         enable=(ENABLE,)):
+    """probes are (file, vector) pairs written beside the clock, enable the times at which EN toggles."""
     root = os.getcwd()
     lines = [
         title,
@@ -92,7 +101,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
         f".options {attempt[1]} rshunt=1e12 klu",
         f"vsupply vdd_source 0 {pwl(supply)}",
-        f"ven en_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
+        f"ven en_drive 0 {pwl([(time, share * drive_vdd) for time, share in enable_points(enable)])}",
         *trim_sources(code_points, drive_vdd),
         f".tran {attempt[0]:.3g} {stop:.6g}",
         ".control",
@@ -190,10 +199,10 @@ def supply_timeline(corner_vdd, lock_end, ripple=None, hold=3.5e-6):
 
 
 def settled_frequency(rising, window, label):
-    """Mean frequency of a window, printed with its drift from the 0.5 us before it."""
+    """Mean frequency of a window, printed with its drift from the window of equal count before it."""
     start, stop = window
-    frequency = measure.mean_frequency(rising, start, stop)
-    drift = measure.window_drift_pct(rising, start, stop, SETTLE_SPAN)
+    frequency = measure.window_frequency(rising, start, stop)
+    drift = measure.aligned_drift_pct(rising, start, stop)
     print(f"settle_{label}_pct = {drift:.4f}")
     return frequency, drift
 
@@ -217,11 +226,11 @@ def unsettled(drifts, search_drift):
     """True, with a message, when a window moved more than its limit from the span before it."""
     failed = False
     if max(drifts) > SETTLE_PCT:
-        print(f"settling: a window moved {max(drifts):.4f}% from the 0.5 us before it, "
+        print(f"settling: a window moved {max(drifts):.4f}% from the window before it, "
               f"more than {SETTLE_PCT}%, so its figures are not settled")
         failed = True
     if search_drift > SEARCH_SETTLE_PCT:
-        print(f"settling: the search window moved {search_drift:.4f}% from the 0.5 us before it, "
+        print(f"settling: the search window moved {search_drift:.4f}% from the window before it, "
               f"more than {SEARCH_SETTLE_PCT}%, so its code is not settled")
         failed = True
     return failed

@@ -63,12 +63,63 @@ def edges_between(edges, start, stop):
     return [edge for edge in edges if start <= edge <= stop]
 
 
-def mean_frequency(rising, start, stop):
-    """Frequency over whole periods whose rising edges lie in [start, stop]."""
-    inside = edges_between(rising, start, stop)
-    if len(inside) < 3:
-        raise MeasurementError(f"fewer than three rising edges between {start:g} and {stop:g} s")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+def aligned_window(rising, start, stop):
+    """Index of the first edge and the period count of the window in [start, stop].
+
+    The detector acts every second period, so the periods alternate. The
+    window starts on an even edge index of the record, which is one detector
+    phase, and holds the largest even count of whole periods that fits.
+    """
+    first = next((index for index, edge in enumerate(rising) if edge >= start and index % 2 == 0), None)
+    if first is None:
+        raise MeasurementError(f"no rising edge of the detector's phase after {start:g} s")
+    last = first
+    while last + 1 < len(rising) and rising[last + 1] <= stop:
+        last += 1
+    count = (last - first) // 2 * 2
+    if count < 2:
+        raise MeasurementError(f"fewer than two whole periods on one detector phase between {start:g} and {stop:g} s")
+    return first, count
+
+
+def frequency_of(rising, first, count):
+    """Mean frequency of count periods from the edge at index first."""
+    if first < 0 or count < 1 or first + count >= len(rising):
+        raise MeasurementError("the window runs outside the record's edges")
+    return count / (rising[first + count] - rising[first])
+
+
+def window_frequency(rising, start, stop):
+    """Mean frequency of the aligned window in [start, stop]."""
+    return frequency_of(rising, *aligned_window(rising, start, stop))
+
+
+def aligned_drift_pct(rising, start, stop):
+    """Change of the aligned window's mean from the window of equal count just before it, in percent."""
+    first, count = aligned_window(rising, start, stop)
+    if first - count < 0:
+        raise MeasurementError(f"no window of {count} periods before {start:g} s")
+    return 100.0 * abs(frequency_of(rising, first, count) / frequency_of(rising, first - count, count) - 1)
+
+
+def settling_time(rising, event, stop, span, limit_pct):
+    """Time from event until every window of span up to stop agrees with the one before it within limit_pct.
+
+    Windows are stepped by one detector cycle. Returns None when the last window
+    still moves more than the limit, so that an unsettled record never reads as settled.
+    """
+    if span <= 0 or stop <= event:
+        raise MeasurementError("settling needs a positive span and a stop after the event")
+    ends = [edge for index, edge in enumerate(rising) if index % 2 == 0 and event + 2 * span <= edge <= stop]
+    if not ends:
+        raise MeasurementError(f"no two windows of {span:g} s between {event:g} and {stop:g} s")
+    settled_from = None
+    for end in ends:
+        if aligned_drift_pct(rising, end - span, end) > limit_pct:
+            settled_from = None
+        elif settled_from is None:
+            settled_from = end
+    return None if settled_from is None else settled_from - event
 
 
 def periods(rising, start, stop):
@@ -178,13 +229,6 @@ def spread_pct(values):
         raise MeasurementError("a spread needs two values or more")
     mean = sum(values) / len(values)
     return 100.0 * (max(values) - min(values)) / mean
-
-
-def window_drift_pct(rising, start, stop, span):
-    """Change of the mean frequency from the span before start to [start, stop], in percent."""
-    if span <= 0:
-        raise MeasurementError("the span before a window must be positive")
-    return 100.0 * abs(mean_frequency(rising, start, stop) / mean_frequency(rising, start - span, start) - 1)
 
 
 def largest_excursion_pct(track, start, stop, final):

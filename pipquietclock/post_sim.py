@@ -1,4 +1,4 @@
-"""Frequency and lock time of the sim bench, from the clock it wrote."""
+"""Frequency, lock time and window drift of the sim bench, from the clock it wrote."""
 import os
 import sys
 
@@ -10,14 +10,18 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     times, values, rising = loop.rising_edges(folder, "clk_out.txt", vdd)
     stop = times[-1]
-    final = measure.mean_frequency(rising, stop - loop.WINDOW, stop)
+    final, drift = loop.settled_frequency(rising, (stop - loop.WINDOW, stop), "sim")
     lock = measure.lock_time(measure.frequency_track(rising), loop.ENABLE, final, 0.01)
     print(f"freq_mhz = {final / 1e6:.5f}")
+    failed = 0
     if lock is None:
         print("lock: the frequency was still outside 1% of its final value at the end of the run")
-        return 1
-    print(f"lock_us = {lock * 1e6:.3f}")
-    return 0
+        failed = 1
+    else:
+        print(f"lock_us = {lock * 1e6:.3f}")
+    if loop.unsettled([drift], 0.0):
+        failed = 1
+    return failed
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from pipquietclock import loop, tempco, trim, trimmed
+from pipquietclock import loop, post_sim, tempco, trim, trimmed
 
 
 def fake_simulator(frequency_at_code, stall_first=False, drift_per_us=0.0):
@@ -87,6 +87,33 @@ def test_search_and_phases_of_a_slow_corner(bench_env, monkeypatch, capsys):
     assert calls == ["search_code15", "phased"]
 
 
+def test_ripple_phases_run_the_search_lock_and_burst_alone(bench_env, monkeypatch, capsys):
+    simulate, calls = fake_simulator(lambda code: 16e6 / trim.resistance_share(code) * trim.resistance_share(15))
+    monkeypatch.setattr(loop, "simulate", simulate)
+    assert trimmed.main(["--phases", "ripple"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert int(figures["code"]) == 15
+    assert float(figures["freq_mhz_108"]) == pytest.approx(16.0, rel=1e-4)
+    assert float(figures["ripple_pp_pct"]) < 0.01
+    assert "overshoot_pct" not in figures
+    assert calls == ["search_code15", "ripple"]
+
+
+def test_reenable_phases_lock_twice_with_en_toggled(bench_env, monkeypatch, capsys):
+    simulate, calls = fake_simulator(lambda code: 16e6)
+    decks = []
+    monkeypatch.setattr(loop, "simulate", lambda folder, name, text: decks.append(text) or simulate(folder, name, text))
+    assert trimmed.main(["--phases", "reenable"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert {"lock_first_us", "lock_again_us", "start_excursion_first_pct", "start_excursion_again_pct"} <= set(figures)
+    assert calls == ["search_code15", "reenable"]
+    # EN rises at enable, falls at the end of the first lock and rises 1 us later
+    en = re.search(r"^ven en_drive 0 pwl\(([^)]*)\)", decks[-1], re.M).group(1).split()
+    levels = [(float(t), float(v)) for t, v in zip(en[::2], en[1::2])]
+    edges = [t for (t, v), (_, w) in zip(levels, levels[1:]) if v != w]
+    assert edges == pytest.approx([loop.ENABLE, trimmed.LOCK_END, trimmed.LOCK_END + 1e-6])
+
+
 def test_a_stalled_run_is_repeated_at_the_next_attempt(bench_env, monkeypatch, capsys):
     simulate, calls = fake_simulator(lambda code: 16e6 / trim.resistance_share(code), stall_first=True)
     monkeypatch.setattr(loop, "simulate", simulate)
@@ -122,3 +149,35 @@ def test_the_search_window_has_its_own_settling_limit(capsys):
     assert "search window" in capsys.readouterr().out
     # a measured window keeps the tighter limit whatever the search does
     assert loop.unsettled([0.03], 0.0)
+
+
+def write_clock(path, frequency_at, stop, vdd=1.2):
+    """A square clock whose frequency follows frequency_at(time)."""
+    with open(path, "w") as handle:
+        time, high = 0.0, False
+        while time < stop:
+            period = 1.0 / frequency_at(time)
+            handle.write(f"{time:.12e} {vdd if high else 0.0}\n")
+            time += 0.02 * period
+            handle.write(f"{time:.12e} {0.0 if high else vdd}\n")
+            high = not high
+            time += 0.48 * period
+
+
+def test_sim_bench_prints_its_window_drift(bench_env, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_clock(bench_env / "clk_out.txt", lambda time: 16.01e6, 10e-6)
+    assert post_sim.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert float(figures["freq_mhz"]) == pytest.approx(16.01, rel=1e-6)
+    assert float(figures["settle_sim_pct"]) < 1e-6
+
+
+def test_sim_bench_fails_a_window_still_moving(bench_env, monkeypatch, capsys):
+    # 0.05% a microsecond moves the last window about 0.045% from the one before it
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_clock(bench_env / "clk_out.txt", lambda time: 16e6 * (1 + 5e-4 * time * 1e6), 10e-6)
+    assert post_sim.main() == 1
+    out = capsys.readouterr().out
+    assert "settling:" in out
+    assert 0.03 < float(figures_of(out)["settle_sim_pct"]) < 0.06

@@ -29,7 +29,7 @@ def square(frequency, duty, stop, rise=0.2e-9, high=1.2, step=0.05e-9, start=0.0
 def test_frequency_and_duty_of_a_known_clock():
     times, values = square(16e6, 0.3, 2e-6)
     rising = measure.crossings(times, values, 0.6)
-    assert measure.mean_frequency(rising, 0.2e-6, 1.9e-6) == pytest.approx(16e6, rel=1e-4)
+    assert measure.window_frequency(rising, 0.2e-6, 1.9e-6) == pytest.approx(16e6, rel=1e-4)
     # a swapped edge would give 70%, a factor of two 15% or 60%
     assert measure.duty_cycle(times, values, 0.6, 0.2e-6, 1.9e-6) == pytest.approx(30.0, abs=0.2)
 
@@ -67,7 +67,7 @@ def test_flat_waveform_has_no_frequency():
     times = [index * 1e-9 for index in range(100)]
     values = [0.0] * 100
     with pytest.raises(measure.MeasurementError):
-        measure.mean_frequency(measure.crossings(times, values, 0.6), 0, 1e-6)
+        measure.window_frequency(measure.crossings(times, values, 0.6), 0, 1e-6)
 
 
 def settling_edges(f_start, f_final, tau, stop, enable=0.0):
@@ -131,15 +131,68 @@ def test_empty_picks_fail():
         measure.spread_pct([16e6])
 
 
-def test_window_drift_of_a_settling_and_a_settled_clock():
-    # tau 1 us from 20% off: the mean over 6 to 7 us sits about 0.05% below the 5.5 to 6 us mean
+def alternating_edges(first, second, count, start=0.0):
+    """Rising edges whose periods alternate first, second, first, ..., as the half-rate detector makes them."""
+    edges, time = [start], start
+    for index in range(count):
+        time += first if index % 2 == 0 else second
+        edges.append(time)
+    return edges
+
+
+def test_aligned_window_reads_the_mean_of_alternating_periods_at_both_phases():
+    # 62.427 ns and 62.458 ns, as the sim bench's clock at tt: the mean period is their average
+    mean = 2.0 / (62.427e-9 + 62.458e-9)
+    for first, second in ((62.427e-9, 62.458e-9), (62.458e-9, 62.427e-9)):
+        edges = alternating_edges(first, second, 200)
+        for start in (1.0e-6, 1.0e-6 + 62.44e-9):
+            assert measure.window_frequency(edges, start, start + 1.0e-6) == pytest.approx(mean, rel=1e-12)
+            first_index, count = measure.aligned_window(edges, start, start + 1.0e-6)
+            assert first_index % 2 == 0 and count % 2 == 0
+
+
+def test_an_odd_count_of_alternating_periods_is_biased():
+    first, second = 62.427e-9, 62.458e-9
+    mean = 2.0 / (first + second)
+    edges = alternating_edges(first, second, 200)
+    # fifteen periods from an even edge hold eight short ones and seven long ones
+    odd = 15 / (edges[15] - edges[0])
+    bias = 100.0 * (odd / mean - 1)
+    expected = 100.0 * (second - first) / (first + second) / 15
+    assert bias == pytest.approx(expected, rel=1e-3)
+    assert bias > 0.001
+    # the even count is exact, and is what the window takes
+    assert measure.frequency_of(edges, 0, 16) == pytest.approx(mean, rel=1e-12)
+
+
+def test_aligned_drift_of_alternating_periods_is_zero_and_of_a_settling_clock_is_not():
+    edges = alternating_edges(62.427e-9, 62.458e-9, 200)
+    assert measure.aligned_drift_pct(edges, 6e-6, 7e-6) == pytest.approx(0.0, abs=1e-10)
+    # tau 1 us from 20% off: 14 periods from 6 us against the 14 before them differ by about 0.04%
     settling = settling_edges(19.2e6, 16e6, 1e-6, 8e-6)
-    drift = measure.window_drift_pct(settling, 6e-6, 7e-6, 0.5e-6)
-    assert 0.02 < drift < 0.1
-    steady = [index / 16e6 for index in range(1, 200)]
-    assert measure.window_drift_pct(steady, 6e-6, 7e-6, 0.5e-6) == pytest.approx(0.0, abs=1e-9)
+    drift = measure.aligned_drift_pct(settling, 6e-6, 7e-6)
+    assert 0.03 < drift < 0.06
     with pytest.raises(measure.MeasurementError):
-        measure.window_drift_pct(steady, 6e-6, 7e-6, 0.0)
+        measure.aligned_drift_pct(edges, 0.1e-6, 1.1e-6)
+
+
+def test_settling_time_of_an_exponential_tail():
+    # drift between 1 us windows is 0.2 exp(-t/tau) (1 - exp(-1)) % with tau 1 us from 20%:
+    # it falls to 0.02% near t = 1 + ln(0.2 * 100 * 0.632 / 0.02) us
+    settling = settling_edges(19.2e6, 16e6, 1e-6, 14e-6)
+    time = measure.settling_time(settling, 0.0, 14e-6, 1e-6, 0.02)
+    assert 7.0e-6 < time < 8.5e-6
+    assert measure.settling_time(settling, 0.0, 5e-6, 1e-6, 0.02) is None
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(settling, 0.0, 1e-6, 1e-6, 0.02)
+
+
+def test_a_window_without_two_aligned_periods_fails():
+    edges = alternating_edges(62e-9, 63e-9, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.aligned_window(edges, edges[-2] - 1e-12, edges[-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency_of(edges, 8, 4)
 
 
 def test_largest_excursion_either_side_in_either_order():

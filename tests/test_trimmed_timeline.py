@@ -10,18 +10,21 @@ def level_at(points, time):
 
 def test_supply_is_held_in_every_window_and_its_settling_span():
     for corner_vdd in (1.08, 1.2, 1.32):
-        points, windows, step_time = trimmed.timeline(corner_vdd)
+        points, windows, before_step, step_time = trimmed.timeline(corner_vdd)
         assert sorted(windows) == [1.08, 1.2, 1.32]
         assert list(windows)[0] == corner_vdd
-        for vdd, (start, stop) in windows.items():
+        for vdd, (start, stop) in [*windows.items(), (corner_vdd, before_step)]:
             for share in (0.0, 0.5, 1.0):
-                time = start - loop.SETTLE_SPAN + share * (stop - start + loop.SETTLE_SPAN)
+                time = start - loop.WINDOW + share * (stop - start + loop.WINDOW)
                 assert abs(level_at(points, time) - vdd) < 1e-9
-        assert abs(step_time - max(stop for _, stop in windows.values())) < 1e-12
+        # the trim step runs at the corner's own supply, after the last supply end
+        assert abs(step_time - before_step[1]) < 1e-12
+        assert step_time > max(stop for _, stop in windows.values())
+        assert abs(level_at(points, step_time) - corner_vdd) < 1e-9
 
 
 def test_ripple_burst_is_30_mv_peak_to_peak_at_1_mhz():
-    points, _, _ = trimmed.timeline(1.08)
+    points, _, _, _ = trimmed.timeline(1.08)
     burst = [(t, v) for t, v in points if trimmed.LOCK_END < t < trimmed.LOCK_END + trimmed.RIPPLE_TIME]
     levels = {round(v, 6) for _, v in burst}
     assert levels == {round(1.08 - 0.015, 6), round(1.08 + 0.015, 6)}
