@@ -8,12 +8,15 @@ rsup vsrc vdd 1
 vivco vdd vdd_vco 0
 
 * bias with the bench current, outputs held at their loop voltages
-ven_bias en_bias 0 {vdd}
+ven_bias en_bias_src 0 {vdd}
+ren_bias en_bias_src en_bias 1k
+venb_bias enb_bias_src 0 0
+renb_bias enb_bias_src enb_bias 1k
 iib 0 ibias 1u
 vir ir 0 0.35
 visc isc 0 0.35
 viota iota 0 {vdd-0.5}
-xbias vdd 0 en_bias ibias ir isc iota vpre pqc_bias
+xbias vdd 0 en_bias enb_bias ibias ir isc iota vpre pqc_bias
 
 * vctrl from a source through the filter's output impedance
 vctl ctl_src 0 0.5

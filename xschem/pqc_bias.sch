@@ -7,52 +7,19 @@ E {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 600 0 1 {name=p2 lab=vss}
 C {iopin.sym} 40 120 0 1 {name=p3 lab=en}
+C {iopin.sym} 40 160 0 1 {name=p9 lab=enb}
 C {iopin.sym} 40 280 0 1 {name=p4 lab=ibias}
 C {iopin.sym} 1520 250 0 0 {name=p5 lab=ir}
 C {iopin.sym} 1800 250 0 0 {name=p6 lab=isc}
-C {iopin.sym} 1520 340 0 0 {name=p7 lab=iota}
+C {iopin.sym} 2760 240 0 0 {name=p7 lab=iota}
 C {iopin.sym} 40 480 0 1 {name=p8 lab=vpre}
-N 40 0 1885 0 {}
-N 40 600 1605 600 {}
-T {enable buffer} 100 -70 0 0 0.35 0.35 {}
+N 40 0 2680 0 {}
+N 40 600 2840 600 {}
 T {diode and cascode} 920 -70 0 0 0.35 0.35 {}
 T {pmos array, output fingers w=6u l=20u,
 cascode fingers w=16u l=1u} 1160 -45 0 0 0.2 0.2 {}
 T {output units} 1460 -70 0 0 0.35 0.35 {}
 T {bench current input} 60 405 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 70 0 0 {name=MEIP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 170 0 0 {name=MEIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 40 120 120 120 {}
-N 120 70 120 170 {}
-N 120 70 140 70 {}
-N 120 170 140 170 {}
-N 180 0 180 40 {}
-N 180 40 180 70 {}
-N 180 100 180 140 {}
-N 180 170 180 200 {}
-N 180 200 180 240 {}
-C {lab_pin.sym} 100 240 0 0 {name=l1 lab=vss}
-N 100 240 580 240 {}
-N 180 120 520 120 {}
-C {lab_wire.sym} 360 120 0 0 {name=l2 lab=enb}
-T {input inverter, narrow and long,
-so an en high below vdd
-draws little} 270 40 0 0 0.2 0.2 {}
-T {input inverter} 270 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 70 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 170 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 520 70 520 170 {}
-N 520 70 540 70 {}
-N 520 170 540 170 {}
-N 580 0 580 40 {}
-N 580 40 580 70 {}
-N 580 100 580 140 {}
-N 580 170 580 200 {}
-N 580 200 580 240 {}
-N 580 120 640 120 {}
-C {lab_pin.sym} 640 120 0 1 {name=l3 lab=enh}
-T {en restored to the full rail
-for the pmos switches at vdd} 670 50 0 0 0.2 0.2 {}
 N 40 280 880 280 {}
 C {sg13g2_pr/rppd.sym} 700 330 0 1 {name=RF model=rppd spiceprefix=X w=0.5u l=96u b=0 m=1 body=vss}
 N 700 280 700 300 {}
@@ -75,7 +42,7 @@ N 880 510 880 600 {}
 T {one finger of MVI
 in pqc_vco} 970 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 80 0 0 {name=MOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 960 80 0 0 {name=l4 lab=enh}
+C {lab_pin.sym} 960 80 0 0 {name=l4 lab=en}
 N 1000 0 1000 50 {}
 N 1000 50 1000 80 {}
 N 1000 110 1000 230 {}
@@ -162,17 +129,80 @@ N 1800 210 1800 250 {}
 T {I_SC, five units,
 same array as I_R} 1900 62 0 0 0.2 0.2 {}
 T {cascode} 1900 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 380 0 0 {name=MNOS model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MNO model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 380 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 1480 480 0 0 {name=l19 lab=vpre}
-N 1520 340 1520 350 {}
-N 1520 380 1605 380 {}
-N 1605 380 1605 600 {}
-N 1520 410 1520 450 {}
-C {lab_wire.sym} 1520 440 0 0 {name=l20 lab=dot}
-N 1520 480 1520 510 {}
-N 1520 510 1520 600 {}
+
+T {ptat sink for the amplifier} 2080 -70 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 80 0 0 {name=MPB model=sg13_lv_pmos spiceprefix=X w=0.5u l=5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2080 80 0 0 {name=l25 lab=gp}
+N 2120 0 2120 50 {}
+N 2120 50 2120 80 {}
+N 2120 110 2120 250 {}
+T {floor from the bench
+current, about 0.15 uA,
+so the loop has no
+state without current} 2135 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 80 0 0 {name=MPF model=sg13_lv_pmos spiceprefix=X w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2280 80 0 0 {name=l26 lab=fb}
+N 2320 0 2320 50 {}
+N 2320 50 2320 80 {}
+N 2320 110 2320 410 {}
+T {copy of the
+feedback current} 2335 120 0 0 0.2 0.2 {}
+N 2120 250 2320 250 {}
+C {lab_wire.sym} 2200 250 0 0 {name=l27 lab=ptat}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 440 0 0 {name=MWD model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2260 440 2280 440 {}
+N 2260 440 2260 380 {}
+N 2260 380 2320 380 {}
+N 2320 440 2320 470 {}
+N 2320 470 2320 600 {}
+T {diode, weak inversion
+at about 1.2 uA} 2335 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 80 0 0 {name=MPFD model=sg13_lv_pmos spiceprefix=X w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2520 0 2520 50 {}
+N 2520 50 2520 80 {}
+N 2520 110 2520 410 {}
+N 2460 80 2480 80 {}
+N 2460 80 2460 150 {}
+N 2460 150 2520 150 {}
+C {lab_wire.sym} 2520 300 0 0 {name=l28 lab=fb}
+T {feedback diode, long
+for a 1:1 copy} 2535 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 80 0 0 {name=MOFF2 model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 80 0 0 {name=l29 lab=en}
+N 2660 0 2660 50 {}
+N 2660 50 2660 80 {}
+N 2660 110 2660 150 {}
+N 2520 150 2660 150 {}
+T {loop off while
+en is low} 2720 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 440 0 0 {name=MWF model=sg13_lv_nmos spiceprefix=X w=64u l=2u ng=16 m=1 as=13.36p ad=12.16p ps=78.68u pd=70.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2480 440 0 0 {name=l30 lab=ptat}
+N 2520 440 2560 440 {}
+C {lab_pin.sym} 2560 440 0 1 {name=l31 lab=vss}
+N 2520 470 2520 500 {}
+C {lab_wire.sym} 2520 485 0 0 {name=l32 lab=sfb}
+C {sg13g2_pr/rppd.sym} 2520 530 0 0 {name=RWF model=rppd spiceprefix=X w=0.5u l=207u b=0 m=1 body=vss}
+N 2520 560 2520 600 {}
+T {16 diode fingers, the
+body at vss cancels n,
+I = U_T ln(16 k) / R} 2590 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 300 0 0 {name=MNOS model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 300 0 0 {name=l18 lab=en}
+N 2760 240 2760 270 {}
+N 2760 300 2800 300 {}
+C {lab_pin.sym} 2800 300 0 1 {name=l33 lab=vss}
+N 2760 330 2760 410 {}
+C {lab_wire.sym} 2760 370 0 0 {name=l20 lab=dot}
 T {enable and
-output cascode} 1620 370 0 0 0.2 0.2 {}
-T {1 uA for the amplifier} 1620 470 0 0 0.2 0.2 {}
+output cascode} 2860 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 440 0 0 {name=MWO model=sg13_lv_nmos spiceprefix=X w=64u l=2u ng=16 m=1 as=13.36p ad=12.16p ps=78.68u pd=70.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2720 440 0 0 {name=l34 lab=ptat}
+N 2760 440 2800 440 {}
+C {lab_pin.sym} 2800 440 0 1 {name=l35 lab=vss}
+N 2760 470 2760 500 {}
+C {lab_wire.sym} 2760 485 0 0 {name=l36 lab=sout}
+C {sg13g2_pr/rppd.sym} 2760 530 0 0 {name=RWO model=rppd spiceprefix=X w=0.5u l=207u b=0 m=1 body=vss}
+N 2760 560 2760 600 {}
+T {copy of MWF and RWF,
+1.02 uA at 27 C, rising
+with T for a flat Gm} 2860 390 0 0 0.2 0.2 {}

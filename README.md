@@ -20,7 +20,7 @@ The bias current cancels, and the supply cancels to first order because both mir
 
 | Cell | Contents |
 |---|---|
-| pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC whose diode runs at four times their current for a fast start, sink for the amplifier bias |
+| pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC whose diode runs at four times their current for a fast start, a sink for the amplifier bias that rises with absolute temperature so that its Gm stays flat |
 | pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, two ranks of NMOS selector switches driven by static NOR decoders of the trim bits |
 | pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
 | pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror whose cascode bias is held at vss while EN is low |
