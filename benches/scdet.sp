@@ -8,9 +8,11 @@ vgnd vss 0 0
 vck cks 0 pulse(0 {vdd} 20n {edge} {edge} {duty*period-edge} {period})
 rck cks ck 3k
 
-* enable rises after the tie has set vc to vref
+* run-enable and its complement from the loop's one buffer, rising after the tie has set vc to vref
 ven ens 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 ren ens en 1k
+venb enbs 0 pwl(0 {vdd} 1u {vdd} {1u+edge} 0)
+renb enbs enb 1k
 
 * tap of the string at code 15
 vvref vrefs 0 0.35
@@ -19,10 +21,17 @@ rvref vrefs vref 1k
 * detector current from the bias mirror
 isc 0 vc 2.8u
 
-x1 vdd vss en ck vc vref pqc_scdet
+x1 vdd vss en enb ck vc vref ph1 ph2 pqc_scdet
 
 * amplifier input gate
 cload vc 0 200f
+
+* the filter's switches on the phases, its output held as the amplifier holds vctrl
+x2 vdd vss en enb vctrl vpre ph1 ph2 pqc_filter
+vpre vpres 0 0.52
+rpre vpres vpre 20k
+vhold vholds 0 0.52
+rhold vholds vctrl 290meg
 
 * gear at a 0.5 ns step stalled on a rising edge of ck at ff_hot (8.46 us) without these two
 .options gmin=1e-11 abstol=1e-10
@@ -32,7 +41,7 @@ set num_threads=1
 let current = 2.8e-6
 let capacitor = 1e-12
 let fdiv = 8e6
-save v(vc) v(vref) v(vdd) v(ck) v(x1.ph1) v(x1.ph2)
+save v(vc) v(vref) v(vdd) v(ck) v(ph1) v(ph2)
 
 foreach percent 50 40 60
   let fraction = $percent / 100
@@ -80,24 +89,24 @@ foreach percent 50 40 60
     meas tran vrefoff find v(vref) at=0.9u
     let gap12 = 0
     let gap21 = 0
-    meas tran gap12 trig v(x1.ph1) val=$&half fall=1 td=10u targ v(x1.ph2) val=$&half rise=1 td=10u
-    meas tran gap21 trig v(x1.ph2) val=$&half fall=1 td=10u targ v(x1.ph1) val=$&half rise=1 td=10u
+    meas tran gap12 trig v(ph1) val=$&half fall=1 td=10u targ v(ph2) val=$&half rise=1 td=10u
+    meas tran gap21 trig v(ph2) val=$&half fall=1 td=10u targ v(ph1) val=$&half rise=1 td=10u
 
     * phase levels 20 ns into each phase, on the switch gates
     let rise1 = 0
     let rise2 = 0
-    meas tran rise1 when v(x1.ph1)=$&half rise=1 td=10u
-    meas tran rise2 when v(x1.ph2)=$&half rise=1 td=10u
+    meas tran rise1 when v(ph1)=$&half rise=1 td=10u
+    meas tran rise2 when v(ph2)=$&half rise=1 td=10u
     let mid1 = rise1 + 20e-9
     let mid2 = rise2 + 20e-9
     let ph1on = -1
     let ph2off = -1
     let ph2on = -1
     let ph1off = -1
-    meas tran ph1on find v(x1.ph1) at=$&mid1
-    meas tran ph2off find v(x1.ph2) at=$&mid1
-    meas tran ph2on find v(x1.ph2) at=$&mid2
-    meas tran ph1off find v(x1.ph1) at=$&mid2
+    meas tran ph1on find v(ph1) at=$&mid1
+    meas tran ph2off find v(ph2) at=$&mid1
+    meas tran ph2on find v(ph2) at=$&mid2
+    meas tran ph1off find v(ph1) at=$&mid2
     if vcmax = 0 | vcmin = 0 | vcoff < 0 | vrefoff < 0 | gap12 = 0 | gap21 = 0 | rise1 = 0 | rise2 = 0 | ph1on < 0 | ph2on < 0 | ph1off = -1 | ph2off = -1
       echo "error: a measure at 50% duty failed"
       quit 1

@@ -4,85 +4,173 @@ K {}
 V {}
 S {}
 E {}
-T {enable buffer} -300 -500 0 0 0.3 0.3 {}
-T {hold switches} 240 -190 0 0 0.3 0.3 {}
-T {loop filter} 780 -40 0 0 0.3 0.3 {}
-C {iopin.sym} -320 -440 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -320 380 0 1 {name=p2 lab=vss}
-C {iopin.sym} -320 -270 0 1 {name=p3 lab=en}
-C {iopin.sym} 1300 0 0 0 {name=p4 lab=out}
-C {iopin.sym} 160 0 0 1 {name=p5 lab=vpre}
-N -320 -440 20 -440 {lab=vdd}
-N -320 380 1120 380 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -340 0 0 {name=MINVP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {input inverter, narrow
-and long, so an en high
-below vdd draws little} -165 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MINVN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {input inverter} -165 -160 0 0 0.2 0.2 {}
-N -180 -440 -180 -370 {lab=vdd}
-N -180 -370 -180 -340 {lab=vdd}
-N -180 -310 -180 -230 {lab=enb}
-N -180 -200 -180 -170 {lab=vss}
-N -180 -170 -180 380 {lab=vss}
-N -220 -340 -220 -200 {lab=en}
-N -320 -270 -220 -270 {lab=en}
-N -180 -270 -100 -270 {lab=enb}
-N -100 -270 -20 -270 {lab=enb}
-C {lab_wire.sym} -100 -270 0 0 {name=l1 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {en restored to the full rail
-for the pmos switches at vdd} 35 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {en restored to the full rail} 35 -160 0 0 0.2 0.2 {}
-N 20 -440 20 -370 {lab=vdd}
-N 20 -370 20 -340 {lab=vdd}
-N 20 -310 20 -230 {lab=enh}
-N 20 -200 20 -170 {lab=vss}
-N 20 -170 20 380 {lab=vss}
-N -20 -340 -20 -200 {lab=enb}
-N 20 -270 120 -270 {lab=enh}
-C {lab_pin.sym} 120 -270 0 1 {name=l2 lab=enh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -80 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {long l keeps leakage off out
-while en is high} 550 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {long l keeps leakage off out
-while en is high} 550 70 0 0 0.2 0.2 {}
-N 360 -80 320 -80 {lab=enh}
-C {lab_pin.sym} 320 -80 0 0 {name=l3 lab=enh}
-N 360 80 320 80 {lab=enb}
-C {lab_pin.sym} 320 80 0 0 {name=l4 lab=enb}
-N 400 -80 500 -80 {lab=vdd}
-C {lab_pin.sym} 500 -80 0 1 {name=l5 lab=vdd}
-N 400 80 500 80 {lab=vss}
-C {lab_pin.sym} 500 80 0 1 {name=l6 lab=vss}
-N 400 -110 400 -140 {lab=vpre}
-N 400 -140 240 -140 {lab=vpre}
-N 240 -140 240 140 {lab=vpre}
-N 240 140 400 140 {lab=vpre}
-N 400 140 400 110 {lab=vpre}
-N 160 0 240 0 {lab=vpre}
-N 400 -50 400 50 {lab=out}
-N 400 0 1300 0 {lab=out}
-C {sg13g2_pr/rppd.sym} 760 170 0 1 {name=RZ model=rppd spiceprefix=X w=0.5u l=50u b=4 m=1 body=vss}
-T {zero resistor,
-1/(detector pole C_I),
-pole at 0.76 Mrad/s} 795 145 0 0 0.2 0.2 {}
-N 760 0 760 140 {lab=out}
-N 760 200 760 235 {lab=zi}
-N 760 235 760 270 {lab=zi}
-C {lab_wire.sym} 760 235 0 1 {name=l7 lab=zi}
-C {sg13g2_pr/cap_cmim.sym} 760 300 0 0 {name=CI model=cap_cmim spiceprefix=X w=81.6u l=81.6u m=1}
-T {integrating
-capacitor, 10 pF} 775 335 0 0 0.2 0.2 {}
-N 760 330 760 380 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 300 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
+T {phase complements} 80 -480 0 0 0.3 0.3 {}
+T {switched-capacitor zero} 900 -120 0 0 0.3 0.3 {}
+T {integrating capacitor} 1780 440 0 0 0.3 0.3 {}
+T {ripple capacitor} 2360 440 0 0 0.3 0.3 {}
+T {hold switches} 1940 -480 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -400 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 400 0 1 {name=p2 lab=vss}
+C {iopin.sym} -300 -300 0 1 {name=p3 lab=en}
+C {iopin.sym} -300 -260 0 1 {name=p4 lab=enb}
+C {iopin.sym} 2900 0 0 0 {name=p5 lab=out}
+C {iopin.sym} 2900 -300 0 0 {name=p6 lab=vpre}
+C {iopin.sym} -300 -140 0 1 {name=p7 lab=ph1}
+C {iopin.sym} -300 -100 0 1 {name=p8 lab=ph2}
+N -300 -400 520 -400 {}
+N -300 400 2550 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MI1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=MI1N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 100 -140 0 0 {name=l1 lab=ph1}
+N 100 -140 160 -140 {}
+N 160 -200 160 -140 {}
+N 160 -140 160 -80 {}
+N 160 -200 180 -200 {}
+N 160 -80 180 -80 {}
+N 220 -400 220 -230 {}
+N 220 -230 220 -200 {}
+N 220 -170 220 -140 {}
+N 220 -140 220 -110 {}
+N 220 -80 220 -50 {}
+N 220 -50 220 400 {}
+N 220 -140 320 -140 {}
+C {lab_pin.sym} 320 -140 0 1 {name=l2 lab=ph1b}
+T {drives the 16 um p gate
+of the phase 1 switch} 250 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MI2P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MI2N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 400 -140 0 0 {name=l3 lab=ph2}
+N 400 -140 460 -140 {}
+N 460 -200 460 -140 {}
+N 460 -140 460 -80 {}
+N 460 -200 480 -200 {}
+N 460 -80 480 -80 {}
+N 520 -400 520 -230 {}
+N 520 -230 520 -200 {}
+N 520 -170 520 -140 {}
+N 520 -140 520 -110 {}
+N 520 -80 520 -50 {}
+N 520 -50 520 400 {}
+N 520 -140 620 -140 {}
+C {lab_pin.sym} 620 -140 0 1 {name=l4 lab=ph2b}
+T {its delay is well inside
+the 1.3 ns phase gap} 550 -60 0 0 0.2 0.2 {}
+N 1020 0 1220 0 {}
+N 1220 0 2400 0 {}
+N 2400 0 2550 0 {}
+N 2550 0 2900 0 {}
+C {lab_wire.sym} 1700 0 0 0 {name=l5 lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS1N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=1.52p ad=2.04p ps=9.52u pd=14.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MS1P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.08p ad=3.04p ps=26.04u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 100 0 0 {name=l6 lab=ph1}
+C {lab_pin.sym} 1180 100 0 0 {name=l7 lab=ph1b}
+N 1020 0 1020 70 {}
+N 1220 0 1220 70 {}
+N 1020 100 1080 100 {}
+C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vss}
+N 1220 100 1280 100 {}
+C {lab_pin.sym} 1280 100 0 1 {name=l9 lab=vdd}
+T {C_z onto out in phase 1,
+10 kOhm at worst (ss, -40 C,
+node near 0.55 V), settles
+within the phase} 820 -90 0 0 0.2 0.2 {}
+N 1020 130 1020 160 {}
+N 1220 130 1220 160 {}
+N 1020 160 1120 160 {}
+N 1120 160 1220 160 {}
+N 1220 160 1300 160 {}
+N 1300 160 1500 160 {}
+N 1500 160 1700 160 {}
+C {lab_wire.sym} 1400 160 0 0 {name=l10 lab=cz}
+C {sg13g2_pr/cap_cmim.sym} 1120 270 0 0 {name=CZ model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
+N 1120 160 1120 240 {}
+N 1120 300 1120 400 {}
+T {C_z, the detector's C_S plate,
+C_z/C_I = C_S/C_H puts the zero
+on the detector pole} 900 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 270 0 0 {name=CWZ model=cparasitic spiceprefix=X C=5f}
+N 1300 160 1300 240 {}
+N 1300 300 1300 400 {}
+T {short run, as on
+the detector's C_S} 1315 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 210 0 0 {name=MS2N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.04p ad=1.52p ps=14.04u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 210 0 0 {name=MS2P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=3.04p ad=4.08p ps=17.52u pd=26.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1460 210 0 0 {name=l11 lab=ph2}
+C {lab_pin.sym} 1660 210 0 0 {name=l12 lab=ph2b}
+N 1500 160 1500 180 {}
+N 1700 160 1700 180 {}
+N 1500 210 1560 210 {}
+C {lab_pin.sym} 1560 210 0 1 {name=l13 lab=vss}
+N 1700 210 1760 210 {}
+C {lab_pin.sym} 1760 210 0 1 {name=l14 lab=vdd}
+T {C_z onto C_I in phase 2,
+sized as the phase 1 switch} 1530 60 0 0 0.2 0.2 {}
+N 1500 240 1500 270 {}
+N 1700 240 1700 270 {}
+N 1500 270 1700 270 {}
+N 1700 270 1850 270 {}
+N 1850 270 2000 270 {}
+N 2000 270 2150 270 {}
+N 2150 270 2300 270 {}
+C {lab_wire.sym} 1780 270 0 0 {name=l15 lab=zi}
+C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CI1 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CI2 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2150 300 0 0 {name=CI3 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2300 300 0 0 {name=CI4 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
+N 1850 330 1850 400 {}
+N 2000 330 2000 400 {}
+N 2150 330 2150 400 {}
+N 2300 330 2300 400 {}
+T {C_I, four 2.59 pF plates, 3.4% over C_H's
+plates for the amplifier gate and wire on vc
+and the switches' share of C_z} 1780 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C2 model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
+N 2400 0 2400 270 {}
+N 2400 330 2400 400 {}
+T {1 pF, pole f_s C_z/C_2
+near 8 Mrad/s} 2360 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2550 300 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
+N 2550 0 2550 270 {}
+N 2550 330 2550 400 {}
 T {vctrl routing
-to the ring} 955 335 0 0 0.2 0.2 {}
-N 940 0 940 270 {lab=out}
-N 940 330 940 380 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1120 300 0 1 {name=C2 model=cap_cmim spiceprefix=X w=36.5u l=36.5u m=1}
-T {ripple capacitor, 2 pF} 1135 275 0 0 0.2 0.2 {}
-N 1120 0 1120 270 {lab=out}
-N 1120 330 1120 380 {lab=vss}
+to the ring} 2565 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -250 0 0 {name=MHN model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -250 0 0 {name=MHP model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1960 -250 0 0 {name=l16 lab=enb}
+C {lab_pin.sym} 2160 -250 0 0 {name=l17 lab=en}
+N 2000 -250 2060 -250 {}
+C {lab_pin.sym} 2060 -250 0 1 {name=l18 lab=vss}
+N 2200 -250 2260 -250 {}
+C {lab_pin.sym} 2260 -250 0 1 {name=l19 lab=vdd}
+N 2000 -220 2000 -200 {}
+N 2200 -220 2200 -200 {}
+N 2000 -200 2100 -200 {}
+N 2100 -200 2200 -200 {}
+C {lab_pin.sym} 2100 -200 0 0 {name=l20 lab=out}
+T {out to vpre while en is low,
+long l keeps leakage off out} 1940 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -250 0 0 {name=MTN model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -250 0 0 {name=MTP model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2460 -250 0 0 {name=l21 lab=enb}
+C {lab_pin.sym} 2660 -250 0 0 {name=l22 lab=en}
+N 2500 -250 2560 -250 {}
+C {lab_pin.sym} 2560 -250 0 1 {name=l23 lab=vss}
+N 2700 -250 2760 -250 {}
+C {lab_pin.sym} 2760 -250 0 1 {name=l24 lab=vdd}
+N 2500 -220 2500 -200 {}
+N 2700 -220 2700 -200 {}
+N 2500 -200 2600 -200 {}
+N 2600 -200 2700 -200 {}
+C {lab_pin.sym} 2600 -200 0 0 {name=l25 lab=zi}
+T {C_I node to vpre as well,
+so a quick re-enable starts
+from the same state, C_z follows
+through phase 1, held high} 2440 -160 0 0 0.2 0.2 {}
+N 2000 -280 2000 -300 {}
+N 2200 -280 2200 -300 {}
+N 2500 -280 2500 -300 {}
+N 2700 -280 2700 -300 {}
+N 2000 -300 2200 -300 {}
+N 2200 -300 2500 -300 {}
+N 2500 -300 2700 -300 {}
+N 2700 -300 2900 -300 {}

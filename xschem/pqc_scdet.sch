@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 480 0 1 {name=p2 lab=vss}
 C {iopin.sym} 40 850 0 1 {name=p3 lab=en}
+C {iopin.sym} 40 900 0 1 {name=p9 lab=enb}
 C {iopin.sym} 40 230 0 1 {name=p4 lab=ck}
 C {iopin.sym} 4000 840 0 0 {name=p5 lab=vc}
 C {iopin.sym} 4000 940 0 0 {name=p6 lab=vref}
@@ -84,8 +85,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1240 280 0 0 {name=MD3N model=sg13_lv_nmos spicep
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 380 0 0 {name=MD3E model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 80 0 0 {name=MD3S model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 180 0 0 {name=l6 lab=ckb}
-C {lab_pin.sym} 1220 380 0 0 {name=l7 lab=enh}
-C {lab_pin.sym} 1420 80 0 0 {name=l8 lab=enh}
+C {lab_pin.sym} 1220 380 0 0 {name=l7 lab=en}
+C {lab_pin.sym} 1420 80 0 0 {name=l8 lab=en}
 N 1260 0 1260 50 {}
 N 1260 50 1260 80 {}
 N 1260 110 1260 150 {}
@@ -146,15 +147,16 @@ N 2100 360 2100 480 {}
 N 2280 330 2280 360 {}
 N 2280 360 2280 480 {}
 N 2280 250 2500 250 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 280 0 0 {name=CW3 model=cparasitic spiceprefix=X C=10f}
+C {sg13g2_pr/cap_cpara.sym} 2400 280 0 0 {name=CW3 model=cparasitic spiceprefix=X C=20f}
 N 2400 310 2400 480 {}
-C {lab_pin.sym} 2500 250 0 1 {name=l12 lab=ph1}
+C {iopin.sym} 2500 250 0 0 {name=p7 lab=ph1}
 T {series pair of the nor} 2200 70 0 0 0.2 0.2 {}
 T {weak pull-up delays the rise,
 1.3 ns gap at ff and 4.1 ns at ss} 2200 160 0 0 0.2 0.2 {}
 T {fast fall opens the switch} 2110 375 0 0 0.2 0.2 {}
 T {nor pull-down} 2290 375 0 0 0.2 0.2 {}
-T {phase line} 2415 305 0 0 0.2 0.2 {}
+T {phase line and its run
+to the filter} 2415 305 0 0 0.2 0.2 {}
 N 2590 80 2590 330 {}
 N 2590 80 2640 80 {}
 N 2590 330 2640 330 {}
@@ -179,51 +181,18 @@ N 2680 360 2680 480 {}
 N 2860 330 2860 360 {}
 N 2860 360 2860 480 {}
 N 2860 250 3080 250 {}
-C {sg13g2_pr/cap_cpara.sym} 2980 280 0 0 {name=CW4 model=cparasitic spiceprefix=X C=10f}
+C {sg13g2_pr/cap_cpara.sym} 2980 280 0 0 {name=CW4 model=cparasitic spiceprefix=X C=20f}
 N 2980 310 2980 480 {}
-C {lab_pin.sym} 3080 250 0 1 {name=l16 lab=ph2}
+C {iopin.sym} 3080 250 0 0 {name=p8 lab=ph2}
 T {series pair of the nor} 2780 70 0 0 0.2 0.2 {}
 T {shorter than MP1B,
 ph1 carries less gate load} 2780 160 0 0 0.2 0.2 {}
 T {fast fall opens the switch} 2690 375 0 0 0.2 0.2 {}
 T {nor pull-down} 2870 375 0 0 0.2 0.2 {}
-T {phase line} 2995 305 0 0 0.2 0.2 {}
-T {enable buffer} 100 630 0 0 0.35 0.35 {}
-C {lab_pin.sym} 100 700 0 0 {name=l17 lab=vdd}
-N 100 700 580 700 {}
+T {phase line and its run
+to the filter} 2995 305 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 1060 0 0 {name=l18 lab=vss}
 N 100 1060 3890 1060 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 800 0 0 {name=MENP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 900 0 0 {name=MENN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 40 850 120 850 {}
-N 120 800 120 900 {}
-N 120 800 140 800 {}
-N 120 900 140 900 {}
-N 180 700 180 770 {}
-N 180 770 180 800 {}
-N 180 830 180 870 {}
-N 180 900 180 930 {}
-N 180 930 180 1060 {}
-N 180 850 520 850 {}
-C {lab_wire.sym} 360 850 0 0 {name=l19 lab=enb}
-T {input inverter, narrow and long,
-so an en high below vdd
-draws little} 270 770 0 0 0.2 0.2 {}
-T {input inverter} 270 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 520 800 520 900 {}
-N 520 800 540 800 {}
-N 520 900 540 900 {}
-N 580 700 580 770 {}
-N 580 770 580 800 {}
-N 580 830 580 870 {}
-N 580 900 580 930 {}
-N 580 930 580 1060 {}
-N 580 850 640 850 {}
-C {lab_pin.sym} 640 850 0 1 {name=l20 lab=enh}
-T {en restored to the full rail
-for the pmos switches at vdd} 670 780 0 0 0.2 0.2 {}
 T {switches and C_S} 900 720 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 930 0 0 {name=MSW1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 930 0 0 {name=l21 lab=ph1}
@@ -269,7 +238,7 @@ N 2740 920 2740 940 {}
 N 2740 890 2825 890 {}
 C {lab_pin.sym} 2825 890 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 890 2 1 {name=MTP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2920 890 0 0 {name=l25 lab=enh}
+C {lab_pin.sym} 2920 890 0 0 {name=l25 lab=en}
 N 2960 840 2960 860 {}
 N 2960 920 2960 940 {}
 N 2960 890 3045 890 {}
@@ -279,8 +248,9 @@ while en is low} 3090 870 0 0 0.2 0.2 {}
 N 2740 940 4000 940 {}
 T {reference capacitor} 3260 720 0 0 0.35 0.35 {}
 T {C_R, one of four 2.5 pF plates,
-the tap sees R_tap as vc sees V_R/I_SC,
-so equal plates give both inputs one pole} 3260 862 0 0 0.2 0.2 {}
+(R_tap + R_sel) C_R equals the detector's
+R_tap C_S / ln(1 + C_S/C_H) within 0.1%
+at code 15, R_sel 3.7% of R_tap at tt} 3260 862 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3260 970 0 0 {name=CR1 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
 C {sg13g2_pr/cap_cmim.sym} 3470 970 0 0 {name=CR2 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
 C {sg13g2_pr/cap_cmim.sym} 3680 970 0 0 {name=CR3 model=cap_cmim spiceprefix=X w=40.77u l=40.77u m=1}
