@@ -20,8 +20,9 @@ vctl ctl_src 0 0.5
 rctl ctl_src vctrl 10k
 cctl vctrl 0 1p
 
-* enable after 20 ns so that every run starts from the stopped ring
-ven en 0 pulse(0 {vdd} 20n 1n 1n 100u 200u)
+* run-enable from the top's buffer, after 20 ns so that every run starts from the stopped ring
+ven en_src 0 pulse(0 {vdd} 20n 0.1n 0.1n 100u 200u)
+ren en_src en 1k
 xvco vdd_vco 0 en vctrl ck pqc_vco
 
 * ck loads: output buffer with the pad load, detector clock input
@@ -32,9 +33,9 @@ cdet ck 0 10f
 .control
 set num_threads=1
 save ck out vdd vctrl vpre vivco#branch xvco.vr
-* restorer devices on vdd: both latch limits, the enable pull-up, the output pmos
-save @n.xvco.xmlsp.nsg13_lv_pmos[ids] @n.xvco.xmlsq.nsg13_lv_pmos[ids]
-save @n.xvco.xmle.nsg13_lv_pmos[ids] @n.xvco.xmop.nsg13_lv_pmos[ids]
+* restorer devices on vdd: the logic's pmos (nand and output inverter), the comparator's bias and mirror
+save @n.xvco.xmgpx.nsg13_lv_pmos[ids] @n.xvco.xmgpe.nsg13_lv_pmos[ids] @n.xvco.xmop.nsg13_lv_pmos[ids]
+save @n.xvco.xmbp.nsg13_lv_pmos[ids] @n.xvco.xmkd.nsg13_lv_pmos[ids] @n.xvco.xmko.nsg13_lv_pmos[ids]
 
 op
 let vp = v(vpre)
@@ -200,11 +201,14 @@ foreach run 1 2 3 4 5
     let duty_out = 100 * (tofall - torise) / tbefore
     echo "duty_out_pct = $&duty_out"
 
-    * static current of the restorer: its vdd current averaged over the middle
-    * fifth of each half period of ck, the larger of the two halves
+    * static current of the logic after the comparator: its vdd current averaged
+    * over the middle fifth of each half period of ck, the larger of the two halves
     let irest = 1e-3
+    let ibcomp = 1e-3
     if nbefore > 3
-      let irdev = @n.xvco.xmlsp.nsg13_lv_pmos[ids] + @n.xvco.xmlsq.nsg13_lv_pmos[ids] + @n.xvco.xmle.nsg13_lv_pmos[ids] + @n.xvco.xmop.nsg13_lv_pmos[ids]
+      let irdev = @n.xvco.xmgpx.nsg13_lv_pmos[ids] + @n.xvco.xmgpe.nsg13_lv_pmos[ids] + @n.xvco.xmop.nsg13_lv_pmos[ids]
+      let ibdev = @n.xvco.xmbp.nsg13_lv_pmos[ids] + @n.xvco.xmkd.nsg13_lv_pmos[ids] + @n.xvco.xmko.nsg13_lv_pmos[ids]
+      meas tran ibcomp avg ibdev from=$&tb0 to=$&tb1
       let thigh = tfall - tb0
       let tlow = tbefore - thigh
       let w1a = tb0 + 0.4 * thigh
@@ -222,6 +226,8 @@ foreach run 1 2 3 4 5
     end
     let irest_ua = irest * 1e6
     echo "restorer_static_ua = $&irest_ua"
+    let ibias_ua = ibcomp * 1e6
+    echo "restorer_bias_ua = $&ibias_ua"
     let sens = abs((tafter / tbefore - 1) / ($dvs / $vsup))
     if nbefore < 4
       let sens = 10

@@ -9,7 +9,6 @@ T {voltage to current} -250 170 0 0 0.3 0.3 {}
 T {ring} 780 -235 0 0 0.3 0.3 {}
 T {level restorer} 2760 -400 0 0 0.3 0.3 {}
 T {output} 3500 -220 0 0 0.3 0.3 {}
-T {enable buffer} -300 370 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -560 320 0 1 {name=p2 lab=vss}
 C {iopin.sym} -560 -20 0 1 {name=p3 lab=en}
@@ -86,7 +85,7 @@ N 240 -65 240 -220 {lab=gc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -370 0 0 {name=MOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {source off while
 en is low} 175 -300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 -370 0 0 {name=l9 lab=enh}
+C {lab_pin.sym} 120 -370 0 0 {name=l9 lab=en}
 N 160 -420 160 -400 {lab=vdd}
 N 160 -400 160 -370 {lab=vdd}
 N 160 -340 160 -320 {lab=gp}
@@ -229,109 +228,99 @@ N 2240 0 2240 180 {lab=n5}
 N 2280 150 2280 180 {lab=vss}
 N 2280 180 2280 210 {lab=vss}
 N 2280 210 2280 320 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -330 0 1 {name=MLSQ model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {one limit a side, because a shared
-one collapses and holds both
-outputs low} 2760 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -330 0 0 {name=MLSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {a quarter of the input branch,
-so the inputs win at any rail} 2760 -270 0 0 0.2 0.2 {}
-N 2740 -330 2900 -330 {lab=gp}
-N 2900 -330 3060 -330 {lab=gp}
-C {lab_wire.sym} 2900 -330 0 1 {name=l20 lab=gp}
-N 2700 -420 2700 -360 {lab=vdd}
-N 2700 -360 2700 -330 {lab=vdd}
-N 3100 -420 3100 -360 {lab=vdd}
-N 3100 -360 3100 -330 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -210 0 1 {name=MLPQ model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {cross-coupled pull-up} 2685 -170 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -210 0 0 {name=MLPP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {cross-coupled pull-up} 3115 -170 0 0 0.2 0.2 {}
-N 2700 -300 2700 -240 {lab=lq}
-N 2700 -240 2700 -210 {lab=lq}
-N 3100 -300 3100 -240 {lab=lp}
-N 3100 -240 3100 -210 {lab=lp}
-N 2700 -270 2630 -270 {lab=lq}
-N 2630 -270 2560 -270 {lab=lq}
-C {lab_wire.sym} 2630 -270 0 0 {name=l21 lab=lq}
-N 3100 -270 3170 -270 {lab=lp}
-N 3170 -270 3240 -270 {lab=lp}
-C {lab_wire.sym} 3170 -270 0 1 {name=l22 lab=lp}
-C {sg13g2_pr/cap_cpara.sym} 2560 -240 0 1 {name=CWLQ model=cparasitic spiceprefix=X C=5f}
-T {limit to pull-up,
-with its well} 2545 -150 0 1 0.2 0.2 {}
-N 2560 -210 2560 -170 {lab=vss}
-C {lab_pin.sym} 2560 -170 0 0 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3240 -240 0 0 {name=CWLP model=cparasitic spiceprefix=X C=5f}
-T {limit to pull-up,
-with its well} 3255 -150 0 0 0.2 0.2 {}
-N 3240 -210 3240 -170 {lab=vss}
-C {lab_pin.sym} 3240 -170 0 1 {name=l24 lab=vss}
-N 2700 -180 2700 -40 {lab=q}
-N 2700 -40 2700 90 {lab=q}
-N 3100 -180 3100 -40 {lab=p}
-N 3100 -40 3100 90 {lab=p}
-N 2700 -140 3060 -210 {lab=q}
-N 3100 -140 2740 -210 {lab=p}
-N 2700 -40 2650 -40 {lab=q}
-N 2650 -40 2600 -40 {lab=q}
-C {lab_wire.sym} 2650 -40 0 0 {name=l25 lab=q}
-C {sg13g2_pr/cap_cpara.sym} 2600 40 0 1 {name=CWQ model=cparasitic spiceprefix=X C=5f}
-T {latch wiring} 2585 65 0 1 0.2 0.2 {}
-N 2600 -40 2600 10 {lab=q}
-N 2600 70 2600 320 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 120 0 1 {name=MLNQ model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {driven by the complement} 2585 115 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 120 0 0 {name=MLNP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {driven by the slow ring node,
-its late edge matches
-the complement's delay} 3115 160 0 0 0.2 0.2 {}
-N 2700 120 2700 150 {lab=vss}
-N 2700 150 2700 320 {lab=vss}
-N 3100 120 3100 150 {lab=vss}
-N 3100 150 3100 320 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 60 0 1 {name=MLCP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {local complement
-of n2} 2935 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 180 0 1 {name=MLCN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {local complement
-of n2} 2935 185 0 0 0.2 0.2 {}
-N 2880 0 2880 30 {lab=vr}
-C {lab_pin.sym} 2880 0 0 0 {name=l26 lab=vr}
-N 2880 30 2880 60 {lab=vr}
-N 2880 90 2880 150 {lab=n2b}
-N 2880 180 2880 210 {lab=vss}
-N 2880 210 2880 320 {lab=vss}
-N 2920 60 2920 180 {lab=n2}
-N 2880 120 2810 120 {lab=n2b}
-N 2810 120 2740 120 {lab=n2b}
-C {lab_wire.sym} 2810 120 0 0 {name=l27 lab=n2b}
-N 2920 120 2990 120 {lab=n2}
-N 2990 120 3060 120 {lab=n2}
-C {lab_wire.sym} 2990 120 0 1 {name=l28 lab=n2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -100 0 0 {name=MLE model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {holds ck low
-while en is low} 3375 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3320 -100 0 0 {name=l29 lab=enh}
-N 3360 -420 3360 -130 {lab=vdd}
-N 3360 -130 3360 -100 {lab=vdd}
-N 3360 -70 3360 -40 {lab=p}
-N 3100 -40 3230 -40 {lab=p}
-N 3230 -40 3360 -40 {lab=p}
-N 3360 -40 3500 -40 {lab=p}
-C {lab_wire.sym} 3230 -40 0 1 {name=l30 lab=p}
-C {sg13g2_pr/cap_cpara.sym} 3360 40 0 0 {name=CWP model=cparasitic spiceprefix=X C=5f}
-T {latch wiring and
-the output inverter's
-gate} 3375 75 0 0 0.2 0.2 {}
-N 3360 -40 3360 10 {lab=p}
-N 3360 70 3360 320 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -330 0 0 {name=MBP model=sg13_lv_pmos spiceprefix=X w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {an eighth of the input branch,
+about 1 uA at vpre, so the
+comparator follows the ring current} 2570 -300 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2580 -330 0 0 {name=l41 lab=gp}
+N 2620 -420 2620 -360 {lab=vdd}
+N 2620 -360 2620 -330 {lab=vdd}
+N 2620 -300 2620 -230 {lab=nb}
+C {lab_wire.sym} 2620 -265 0 1 {name=l42 lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=MBN model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {diode for the tail} 2575 -190 0 1 0.2 0.2 {}
+N 2580 -200 2580 -250 {lab=nb}
+N 2580 -250 2620 -250 {lab=nb}
+N 2620 -200 2620 -170 {lab=vss}
+N 2620 -170 2620 320 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 1 {name=MKD model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {mirror load: x is lifted only
+by the mirror and pulled down
+only by the tail, so it swings
+from rail to rail} 2800 -120 0 0 0.2 0.2 {}
+N 2780 -420 2780 -230 {lab=vdd}
+N 2780 -230 2780 -200 {lab=vdd}
+N 2780 -170 2780 30 {lab=k}
+N 2820 -200 2960 -200 {lab=k}
+C {lab_wire.sym} 2900 -200 0 1 {name=l43 lab=k}
+N 2880 -200 2880 -140 {lab=k}
+N 2880 -140 2780 -140 {lab=k}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -200 0 0 {name=MKO model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 3000 -420 3000 -230 {lab=vdd}
+N 3000 -230 3000 -200 {lab=vdd}
+N 3000 -170 3000 30 {lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 60 0 0 {name=MIA model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2740 60 0 0 {name=l44 lab=n2}
+N 2780 60 2830 60 {lab=vss}
+C {lab_pin.sym} 2830 60 0 1 {name=l45 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 60 0 1 {name=MIB model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3040 60 0 1 {name=l46 lab=n3}
+T {pair on two adjacent ring nodes,
+which cross halfway between their
+edges; the low one sits at vss,
+so the pair steers fully} 2960 160 0 0 0.2 0.2 {}
+N 3000 60 2950 60 {lab=vss}
+C {lab_pin.sym} 2950 60 0 0 {name=l47 lab=vss}
+N 2780 90 2780 120 {lab=t}
+N 2780 120 3000 120 {lab=t}
+N 3000 90 3000 120 {lab=t}
+C {lab_wire.sym} 2840 120 0 0 {name=l48 lab=t}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2870 180 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {tail, equal to the diode} 2850 225 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2850 180 0 0 {name=l49 lab=nb}
+N 2890 120 2890 150 {lab=t}
+N 2890 180 2890 210 {lab=vss}
+N 2890 210 2890 320 {lab=vss}
+N 3000 -100 3180 -100 {lab=x}
+C {lab_wire.sym} 3040 -100 0 0 {name=l50 lab=x}
+C {sg13g2_pr/cap_cpara.sym} 3100 -70 0 0 {name=CWX model=cparasitic spiceprefix=X C=3f}
+T {x wiring} 3115 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3100 -40 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=MGPX model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 -200 0 0 {name=MGPE model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nand with en holds ck low
+while en is low; small, so
+that x drives little} 3360 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3300 -200 0 0 {name=l52 lab=en}
+N 3220 -420 3220 -230 {lab=vdd}
+N 3220 -230 3220 -200 {lab=vdd}
+N 3340 -420 3340 -230 {lab=vdd}
+N 3340 -230 3340 -200 {lab=vdd}
+N 3180 -200 3180 -40 {lab=x}
+N 3220 -170 3220 -120 {lab=y}
+N 3220 -120 3340 -120 {lab=y}
+N 3340 -170 3340 -120 {lab=y}
+N 3340 -120 3440 -120 {lab=y}
+N 3440 -120 3440 -40 {lab=y}
+N 3440 -40 3500 -40 {lab=y}
+C {lab_wire.sym} 3440 -80 0 1 {name=l53 lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -40 0 0 {name=MGNX model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 60 0 0 {name=MGNE model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {nand input for en} 3235 115 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3180 60 0 0 {name=l54 lab=en}
+N 3220 -120 3220 -70 {lab=y}
+N 3220 -40 3270 -40 {lab=vss}
+C {lab_pin.sym} 3270 -40 0 1 {name=l55 lab=vss}
+N 3220 -10 3220 30 {lab=g}
+C {lab_wire.sym} 3220 10 0 1 {name=l56 lab=g}
+N 3220 60 3220 90 {lab=vss}
+N 3220 90 3220 320 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -100 0 0 {name=MOP model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {output inverter, drives
 pqc_buf and the detector} 3630 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 20 0 0 {name=MON model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {output inverter} 3555 60 0 0 0.2 0.2 {}
-N 3500 -100 3500 20 {lab=p}
+N 3500 -100 3500 20 {lab=y}
 N 3540 -420 3540 -130 {lab=vdd}
 N 3540 -130 3540 -100 {lab=vdd}
 N 3540 -70 3540 -10 {lab=ck}
@@ -343,37 +332,3 @@ C {sg13g2_pr/cap_cpara.sym} 3680 40 0 0 {name=CWC model=cparasitic spiceprefix=X
 T {clock routing} 3695 75 0 0 0.2 0.2 {}
 N 3680 -40 3680 10 {lab=ck}
 N 3680 70 3680 320 {lab=vss}
-N -300 420 20 420 {lab=vdd}
-C {lab_pin.sym} -300 420 0 0 {name=l31 lab=vdd}
-N -300 760 20 760 {lab=vss}
-C {lab_pin.sym} -300 760 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 520 0 0 {name=MEIP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {input inverter, narrow
-and long, so an en high
-below vdd draws little} -165 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 660 0 0 {name=MEIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {input inverter} -165 700 0 0 0.2 0.2 {}
-N -180 420 -180 490 {lab=vdd}
-N -180 490 -180 520 {lab=vdd}
-N -180 550 -180 630 {lab=enb}
-N -180 660 -180 690 {lab=vss}
-N -180 690 -180 760 {lab=vss}
-N -220 520 -220 660 {lab=en}
-N -300 590 -220 590 {lab=en}
-C {lab_pin.sym} -300 590 0 0 {name=l33 lab=en}
-N -180 590 -100 590 {lab=enb}
-N -100 590 -20 590 {lab=enb}
-C {lab_wire.sym} -100 590 0 0 {name=l34 lab=enb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {en restored to the full rail
-for the pmos switches at vdd} 35 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {en restored to the full rail} 35 700 0 0 0.2 0.2 {}
-N 20 420 20 490 {lab=vdd}
-N 20 490 20 520 {lab=vdd}
-N 20 550 20 630 {lab=enh}
-N 20 660 20 690 {lab=vss}
-N 20 690 20 760 {lab=vss}
-N -20 520 -20 660 {lab=enb}
-N 20 590 120 590 {lab=enh}
-C {lab_pin.sym} 120 590 0 1 {name=l35 lab=enh}

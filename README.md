@@ -25,7 +25,7 @@ The bias current cancels, and the supply cancels to first order because both mir
 | pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
 | pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror whose cascode bias is held at vss while EN is low |
 | pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
-| pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, cross-coupled latch with current-limited pull-ups that restores full swing |
+| pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer of an NMOS pair on two ring nodes with a mirror load and a NAND with EN |
 | pqc_buf | tapered inverters for the 100 fF load |
 
 The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
