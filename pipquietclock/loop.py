@@ -103,7 +103,7 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(time, share * drive_vdd) for time, share in enable_points(enable)])}",
         *trim_sources(code_points, drive_vdd),
-        f".tran {attempt[0]:.3g} {stop:.6g}",
+        f".tran {attempt[0]:.3g} {stop:.6g} 0 {attempt[0]:.3g}",
         ".control",
         "set num_threads=1",
         " ".join(["save v(clk_out)", *(vector for _, vector in probes)]),
@@ -137,7 +137,7 @@ def run(folder, name, make_deck, attempts=ATTEMPTS):
     for number, attempt in enumerate(attempts[1:], 1):
         if not stalled:
             break
-        print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step and {attempt[1]}", flush=True)
+        print(f"{name}: the solver stalled, run again with a {attempt[0]:.3g} s step limit and {attempt[1]}", flush=True)
         run_name = f"{name}_retry{number}"
         code, stalled, errors, log = simulate(folder, run_name, make_deck(attempt))
     if stalled:

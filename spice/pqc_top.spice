@@ -2,17 +2,24 @@
 
 .subckt pqc_top VDD VSS IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT
 
+* run-enable, restored to the full rail once for every cell
+* the long pmos keeps the first stage quiet while EN sits below VDD during supply steps
+xmenp run_enb EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmenn run_enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmerp run_en run_enb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmern run_en run_enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bias and reference
-xbias VDD VSS EN IBIAS ir vc iota vpre pqc_bias
+xbias VDD VSS run_en run_enb IBIAS ir vc iota vpre pqc_bias
 xrtrim VDD VSS ir tap TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 pqc_rtrim
 
-* detector, integrator and filter
-xscdet VDD VSS EN ck vc tap pqc_scdet
-xota VDD VSS EN iota vc tap vctrl pqc_ota
-xfilter VDD VSS EN vctrl vpre pqc_filter
+* detector, integrator and filter on the detector's phases
+xscdet VDD VSS run_en run_enb ck vc tap ph1 ph2 pqc_scdet
+xota VDD VSS run_en iota vc tap vctrl pqc_ota
+xfilter VDD VSS run_en run_enb vctrl vpre ph1 ph2 pqc_filter
 
 * ring and output
-xvco VDD VSS EN vctrl ck pqc_vco
+xvco VDD VSS run_en vctrl ck pqc_vco
 xbuf VDD VSS ck CLK_OUT pqc_buf
 
 * estimated wire loads between the cells
@@ -24,5 +31,8 @@ xwire_ir ir VSS cparasitic c=10f
 xwire_vpre vpre VSS cparasitic c=15f
 xwire_iota iota VSS cparasitic c=10f
 xwire_clk_out CLK_OUT VSS cparasitic c=10f
+* run-enable reaches every cell
+xwire_run_en run_en VSS cparasitic c=30f
+xwire_run_enb run_enb VSS cparasitic c=20f
 
 .ends pqc_top

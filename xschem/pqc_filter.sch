@@ -19,8 +19,8 @@ C {iopin.sym} -300 -140 0 1 {name=p7 lab=ph1}
 C {iopin.sym} -300 -100 0 1 {name=p8 lab=ph2}
 N -300 -400 520 -400 {}
 N -300 400 2550 400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MI1P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=MI1N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MI1P model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=MI1N model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 100 -140 0 0 {name=l1 lab=ph1}
 N 100 -140 160 -140 {}
 N 160 -200 160 -140 {}
@@ -35,10 +35,10 @@ N 220 -80 220 -50 {}
 N 220 -50 220 400 {}
 N 220 -140 320 -140 {}
 C {lab_pin.sym} 320 -140 0 1 {name=l2 lab=ph1b}
-T {drives the 16 um p gate
-of the phase 1 switch} 250 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MI2P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MI2N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {small, so that the detector's phase
+lines carry two small gates each} 250 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MI2P model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MI2N model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 400 -140 0 0 {name=l3 lab=ph2}
 N 400 -140 460 -140 {}
 N 460 -200 460 -140 {}
@@ -62,7 +62,7 @@ N 2550 0 2900 0 {}
 C {lab_wire.sym} 1700 0 0 0 {name=l5 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS1N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=1.52p ad=2.04p ps=9.52u pd=14.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MS1P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.08p ad=3.04p ps=26.04u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 980 100 0 0 {name=l6 lab=ph1}
+C {lab_pin.sym} 980 100 0 0 {name=l6 lab=ph1d}
 C {lab_pin.sym} 1180 100 0 0 {name=l7 lab=ph1b}
 N 1020 0 1020 70 {}
 N 1220 0 1220 70 {}
@@ -95,7 +95,7 @@ T {short run, as on
 the detector's C_S} 1315 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 210 0 0 {name=MS2N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.04p ad=1.52p ps=14.04u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 210 0 0 {name=MS2P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=3.04p ad=4.08p ps=17.52u pd=26.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1460 210 0 0 {name=l11 lab=ph2}
+C {lab_pin.sym} 1460 210 0 0 {name=l11 lab=ph2d}
 C {lab_pin.sym} 1660 210 0 0 {name=l12 lab=ph2b}
 N 1500 160 1500 180 {}
 N 1700 160 1700 180 {}
@@ -174,3 +174,39 @@ N 2000 -300 2200 -300 {}
 N 2200 -300 2500 -300 {}
 N 2500 -300 2700 -300 {}
 N 2700 -300 2900 -300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MI3P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MI3N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 160 0 0 {name=l40 lab=ph1b}
+N 280 100 280 160 {}
+N 280 160 280 220 {}
+C {lab_pin.sym} 320 50 0 1 {name=l41 lab=vdd}
+N 320 50 320 70 {}
+C {lab_pin.sym} 340 100 0 1 {name=l42 lab=vdd}
+N 320 100 340 100 {}
+N 320 130 320 160 {}
+N 320 160 320 190 {}
+C {lab_pin.sym} 360 160 0 1 {name=l43 lab=ph1d}
+N 320 160 360 160 {}
+C {lab_pin.sym} 340 220 0 1 {name=l44 lab=vss}
+N 320 220 340 220 {}
+C {lab_pin.sym} 320 270 0 1 {name=l45 lab=vss}
+N 320 250 320 270 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MI4P model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MI4N model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 160 0 0 {name=l50 lab=ph2b}
+N 580 100 580 160 {}
+N 580 160 580 220 {}
+C {lab_pin.sym} 620 50 0 1 {name=l51 lab=vdd}
+N 620 50 620 70 {}
+C {lab_pin.sym} 640 100 0 1 {name=l52 lab=vdd}
+N 620 100 640 100 {}
+N 620 130 620 160 {}
+N 620 160 620 190 {}
+C {lab_pin.sym} 660 160 0 1 {name=l53 lab=ph2d}
+N 620 160 660 160 {}
+C {lab_pin.sym} 640 220 0 1 {name=l54 lab=vss}
+N 620 220 640 220 {}
+C {lab_pin.sym} 620 270 0 1 {name=l55 lab=vss}
+N 620 250 620 270 {}
+T {buffered phases
+for the n gates} 260 300 0 0 0.2 0.2 {}
