@@ -27,7 +27,7 @@ xwire_iota iota 0 cparasitic c=10f
 * inputs through the source resistance of the detector and of the tap
 vinn inn_src 0 {vinn}
 rinn inn_src inn 30k
-vinp inp_src inn_src 0
+vinp inp_src inn_src dc 0 ac 1
 rinp inp_src inp 2k
 
 x2 vdd 0 en ib inp inn out pqc_ota
@@ -57,6 +57,15 @@ let gm_us = gmbal * 1e6
 let vbal_mv = vbal * 1000
 echo "vbal_mv = $&vbal_mv"
 echo "gm_us = $&gm_us"
+
+* phase lag of the output current at balance, at 1 and 2 Mrad/s, for the loop's phase margin
+alter vinp dc = $&vbal
+ac dec 20 1k 1meg
+let lag = 180 / pi * (cph(i(vout))[0] - cph(i(vout)))
+meas ac lag1 find lag at=159.155k
+meas ac lag2 find lag at=318.31k
+echo "lag_1mrad_deg = $&lag1"
+echo "lag_2mrad_deg = $&lag2"
 
 * sink with run-enable low, bench current still on
 alter ven dc = 0

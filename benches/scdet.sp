@@ -33,8 +33,9 @@ rpre vpres vpre 20k
 vhold vholds 0 0.52
 rhold vholds vctrl 290meg
 
-* gear at a 0.5 ns step stalled on a rising edge of ck at ff_hot (8.46 us) without these two
-.options gmin=1e-11 abstol=1e-10
+* gear at a 0.5 ns step stalled on a rising edge of ck at ff_hot (8.46 us) without gmin and abstol, and
+* at tt and ss_cold on a ck edge without vntol once the filter's switch buffers loaded the phases
+.options gmin=1e-11 abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1
