@@ -3,10 +3,12 @@ pqc_filter switched-capacitor zero against the detector pole, clocked by pqc_scd
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* ring clock, 16 MHz, from a small output inverter
+* ring clock, 16 MHz, from the VCO's output inverter; its input is the source inverted
 .param period=62.5n edge=1n
-vck cks 0 pulse(0 {vdd} 20n {edge} {edge} {period/2-edge} {period})
-rck cks ck 3k
+vck cks 0 pulse({vdd} 0 20n {edge} {edge} {period/2-edge} {period})
+rck cks ckd 1k
+xdrvp ck ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrvn ck ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * run-enable and its complement from the loop's one buffer
 ven ens 0 pwl(0 0 1u 0 {1u+edge} {vdd})
@@ -37,8 +39,8 @@ x2 vdd vss en enb out vpre ph1 ph2 pqc_filter
 xmvi vd out vss vss sg13_lv_nmos w=4u l=8u ng=8 m=1 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 vvd vd 0 0.45
 
-* as in the detector bench, the configuration's options alone stall on a clock edge
-.options gmin=1e-11 abstol=1e-10
+* gear stalls on clock edges here as in the detector bench; 0.1 fF from every node to ground carried every corner through
+.options gmin=1e-11 abstol=1e-10 cshunt=1e-16
 
 .control
 set num_threads=1

@@ -3,10 +3,12 @@ pqc_scdet settled detector voltage against ring clock duty
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* ring clock, 16 MHz, from a small output inverter
+* ring clock, 16 MHz, from the VCO's output inverter; its input is the source inverted
 .param duty=0.5 period=62.5n edge=1n
-vck cks 0 pulse(0 {vdd} 20n {edge} {edge} {duty*period-edge} {period})
-rck cks ck 3k
+vck cks 0 pulse({vdd} 0 20n {edge} {edge} {duty*period-edge} {period})
+rck cks ckd 1k
+xdrvp ck ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrvn ck ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * run-enable and its complement from the loop's one buffer, rising after the tie has set vc to vref
 ven ens 0 pwl(0 0 1u 0 {1u+edge} {vdd})
@@ -33,9 +35,9 @@ rpre vpres vpre 20k
 vhold vholds 0 0.52
 rhold vholds vctrl 290meg
 
-* gear at a 0.5 ns step stalled on a rising edge of ck at ff_hot (8.46 us) without gmin and abstol, and
-* at tt and ss_cold on a ck edge without vntol once the filter's switch buffers loaded the phases
-.options gmin=1e-11 abstol=1e-10 vntol=1e-5
+* gear stalls on clock edges at one corner or another, wherever a change of the deck moves the point;
+* 0.1 fF from every node to ground, far below any node's own load, carried every corner through
+.options gmin=1e-11 abstol=1e-10 cshunt=1e-16
 
 .control
 set num_threads=1
