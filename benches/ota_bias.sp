@@ -30,7 +30,7 @@ rinn inn_src inn 30k
 vinp inp_src inn_src dc 0 ac 1
 rinp inp_src inp 2k
 
-x2 vdd 0 en ib inp inn out pqc_ota
+x2 vdd 0 en enb ib inp inn out pqc_ota
 
 * vctrl held, its current is the output current
 vout out 0 {vhold}

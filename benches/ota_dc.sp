@@ -5,13 +5,17 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iib ib 0 1u
 
+* complement of run-enable through the buffer's output resistance
+venb enb_src 0 0
+renb enb_src enb 1k
+
 * inputs through the source resistance of the detector and of the tap
 vinn inn_src 0 {vinn}
 rinn inn_src inn 30k
 vinp inp_src inn_src 0
 rinp inp_src inp 2k
 
-x1 vdd 0 en ib inp inn out pqc_ota
+x1 vdd 0 en enb ib inp inn out pqc_ota
 
 * vctrl held, its current is the output current
 vout out 0 {vhold}
@@ -89,6 +93,7 @@ op
 let idd = -i(vdd) * 1e6
 echo "idd_ua = $&idd"
 alter ven dc = 0
+alter venb dc = $vsupply
 alter iib dc = 0
 op
 let idd = -i(vdd) * 1e9

@@ -106,6 +106,9 @@ def main():
     for rule, (count, _, text) in results.items():
         print(f"{rule:6} {count:4} violations  {text}")
         failed += count
+    layout, cell = load(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+    box = cell.dbbox()
+    print(f"area   {box.width():.2f} um x {box.height():.2f} um = {box.width() * box.height():,.0f} um2 (bounding box)")
     print("own rules: " + ("PASS" if failed == 0 else f"FAIL, {failed} violations"))
     sys.exit(1 if failed else 0)
 

@@ -171,6 +171,17 @@ proc assign_tracks {row side} {
             dict set spans $net [list $x $x]
         }
     }
+
+    # a net with a single pin on the side would leave a bare via pad, below the Metal2 area
+    # of 0.144 um2 (M2.d), so its track is drawn at least 0.5 um long
+    dict for {net span} $spans {
+        lassign $span a b
+        if {$b - $a < 0.2} {
+            set middle [expr {($a + $b) / 2.0}]
+            dict set spans $net [list [expr {$middle - 0.1}] [expr {$middle + 0.1}]]
+        }
+    }
+
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
     set ends {}
     foreach item $order {
@@ -282,10 +293,8 @@ set row_mirror [list \
     [pfinger M8C 8 1 out y8 vcp] \
     [pfinger MP1 8 1 vcp pb vcp] \
     [pfinger MP2 1 16 pb pt vcp] \
-    [pfinger MOFF1 0.5 0.5 ib vdd enh] \
-    [pfinger MOFF4 1 0.5 pt vdd enb] \
-    [pfinger MENP 0.15 1 enb vdd en] \
-    [pfinger MEHP 0.3 0.13 enh vdd enb]]
+    [pfinger MOFF1 0.5 0.5 ib vdd en] \
+    [pfinger MOFF4 1 0.5 pt vdd enb]]
 
 # input pair and linearization halves, mirrored about the centre
 set half {M1 M2 M1A1 M2A1 M1 M2 M1A2 M2A2 M1 M2 M1A1 M2A1 M1 M2 M1A2 M2A2}
@@ -326,14 +335,12 @@ set row_load [list \
     [nfinger M5_b 2 16 x5 vss d1] \
     [nfinger MND2 4 16 vss vss vss]]
 
-# nmos bias tails and enable logic
+# nmos bias tails and enable switches
 set row_bias [list \
     [nfinger MN2 1 16 nb vss vcn] \
     [nfinger MN4 1 16 nr vss vcn] \
     [nfinger MOFF2 0.5 0.5 vcn vss enb] \
-    [nfinger MOFF3 0.5 0.5 vcp vss enb] \
-    [nfinger MENN 0.3 0.13 enb vss en] \
-    [nfinger MEHN 0.3 0.13 enh vss enb]]
+    [nfinger MOFF3 0.5 0.5 vcp vss enb]]
 
 # rows, top to bottom, each placed below the last one's tracks
 set row_specs {
@@ -435,7 +442,7 @@ dict for {net area} $wells { paint_box nwell {*}$area }
 
 # ports on the third metal where a net has a riser, else on its track
 set index 1
-foreach net {vdd vss en ib inp inn out} {
+foreach net {vdd vss en enb ib inp inn out} {
     if {[info exists risers($net)]} {
         lassign $risers($net) x places
         lassign [lindex $places 0] row side

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {enable buffer} 160 390 0 0 0.4 0.4 {}
 T {bias mirror} 330 -70 0 0 0.4 0.4 {}
+T {run-enable and its complement,
+full rail from the loop's buffer} 40 540 0 0 0.2 0.2 {}
 T {cascode bias} 930 -70 0 0 0.4 0.4 {}
 T {tails} 2230 -70 0 0 0.4 0.4 {}
 T {input pair and 1/K linearization} 2120 170 0 0 0.4 0.4 {}
@@ -13,16 +14,6 @@ T {load mirror} 1620 870 0 0 0.4 0.4 {}
 T {load mirror} 2780 870 0 0 0.4 0.4 {}
 T {pmos mirror} 3180 -70 0 0 0.4 0.4 {}
 T {output} 3300 870 0 0 0.4 0.4 {}
-T {input inverter, narrow
-and long, so an en high
-below vdd draws little} 230 558 0 0 0.2 0.2 {}
-T {input inverter} 230 740 0 0 0.2 0.2 {}
-T {en restored to the full
-rail for the pmos
-switches at vdd} 450 558 0 0 0.2 0.2 {}
-T {en restored to the full
-rail for the pmos
-switches at vdd} 450 740 0 0 0.2 0.2 {}
 T {en low: tails and bias
 branch off, long l
 for low leakage} 230 140 0 0 0.2 0.2 {}
@@ -101,25 +92,6 @@ T {dummy, end of
 mirror array} 3750 140 0 0 0.2 0.2 {}
 N 60 0 3740 0 {}
 N 60 820 3360 820 {}
-N 220 450 220 490 {}
-N 220 490 220 520 {}
-N 220 550 220 610 {}
-N 220 610 220 670 {}
-N 220 700 220 730 {}
-N 220 730 220 820 {}
-N 180 520 180 610 {}
-N 180 610 180 700 {}
-N 60 610 180 610 {}
-N 220 610 400 610 {}
-N 440 450 440 490 {}
-N 440 490 440 520 {}
-N 440 550 440 610 {}
-N 440 610 440 670 {}
-N 440 700 440 730 {}
-N 440 730 440 820 {}
-N 400 520 400 610 {}
-N 400 610 400 700 {}
-N 440 610 540 610 {}
 N 220 0 220 70 {}
 N 220 70 220 100 {}
 N 220 130 220 200 {}
@@ -326,14 +298,11 @@ N 3700 0 3700 100 {}
 C {iopin.sym} 60 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 60 820 0 1 {name=p2 lab=vss}
 C {iopin.sym} 60 610 0 1 {name=p3 lab=en}
-C {iopin.sym} 60 200 0 1 {name=p4 lab=ib}
-C {iopin.sym} 1620 300 0 1 {name=p5 lab=inp}
-C {iopin.sym} 2120 300 0 1 {name=p6 lab=inn}
-C {iopin.sym} 3600 410 0 0 {name=p7 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MENP model=sg13_lv_pmos spiceprefix=X w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MENN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MEHP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 700 0 0 {name=MEHN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {iopin.sym} 60 650 0 1 {name=p4 lab=enb}
+C {iopin.sym} 60 200 0 1 {name=p5 lab=ib}
+C {iopin.sym} 1620 300 0 1 {name=p6 lab=inp}
+C {iopin.sym} 2120 300 0 1 {name=p7 lab=inn}
+C {iopin.sym} 3600 410 0 0 {name=p8 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MOFF1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=MOFF2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MOFF3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -376,11 +345,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1150 520 0 0 {name=MN3 model=sg13_lv_nmos spicepr
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 700 0 0 {name=MN4 model=sg13_lv_nmos spiceprefix=X w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 300 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 100 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 450 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 440 450 0 1 {name=l2 lab=vdd}
-C {lab_wire.sym} 300 610 0 1 {name=l3 lab=enb}
-C {lab_pin.sym} 540 610 0 1 {name=l4 lab=enh}
-C {lab_pin.sym} 180 100 0 0 {name=l5 lab=enh}
+C {lab_pin.sym} 180 100 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 620 520 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 1380 520 0 0 {name=l7 lab=enb}
 C {lab_pin.sym} 945 255 0 1 {name=l9 lab=vdd}
