@@ -84,11 +84,11 @@ The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wr
 
 ## Amplifier layout
 
-`layout/pqc_ota.tcl` draws pqc_ota in Magic with the kit's MOS generators, one instance for each finger, and wires it on fixed tracks: gates to Metal2 tracks above each row, sources and drains to Metal2 tracks below it, and a Metal3 riser in the column on the left for every net that lands on more than one group of tracks. The rows, from the top, are the tails with the bias mirror and the dummies MBD1 and MBD2 (common centroid), the PMOS mirror with MPD1 and MPD2 beside its cascodes and switches, the input array in its own n-well tied to cs, the NMOS cascodes with MN1 and MN3 at the ends, the load mirrors in half-width fingers (common centroid, MND1 and MND2 at the ends) and the NMOS bias with the enable logic. The input array is mirrored about its centre, with the fingers of M1, M2 and the four linearization halves interleaved and MID1 and MID2 at its ends. Every row has a tie strip, and the NMOS rows have one on both sides for LU.b.
+`layout/pqc_ota.tcl` draws pqc_ota in Magic with the kit's MOS generators, one instance for each finger, and wires it on fixed tracks: gates to Metal2 tracks above each row, sources and drains to Metal2 tracks below it, and a Metal3 riser in the column on the left for every net that lands on more than one group of tracks. The rows, from the top, are the tails with the bias mirror and the dummies MBD1 and MBD2 (common centroid), the PMOS mirror with MPD1 and MPD2 beside its cascodes and switches, the input array in its own n-well tied to cs, the NMOS cascodes with MN1 and MN3 at the ends, the load mirrors in half-width fingers (common centroid, MND1 and MND2 at the ends) and the NMOS bias with the enable switches. The input array is mirrored about its centre, with the fingers of M1, M2 and the four linearization halves interleaved and MID1 and MID2 at its ends. Every row has a tie strip, and the NMOS rows have one on both sides for LU.b.
 
 ![pqc_ota layout](doc/layout/pqc_ota.png)
 
-The figures below are from `make layout` at commit ca70acc, on the drawn layout.
+The figures below are from `make netlists gds layout` at commit bf071c9, on the drawn layout.
 
 | Check | Result |
 |---|---|
@@ -96,8 +96,8 @@ The figures below are from `make layout` at commit ca70acc, on the drawn layout.
 | Magic DRC, full style | no violation |
 | LU.b, M1.e to M5.f (`layout/own_rules.py`) | no violation, N+ active at most 13.7 um from a tie |
 | Netgen LVS against build/xschem/pqc_ota.spice | circuits match uniquely, no property error |
-| Magic extraction, capacitance only | 893 fF of wiring |
-| Area | 21,588 um2 |
+| Magic extraction, capacitance only | 809 fF of wiring |
+| Area, bounding box (`layout/own_rules.py`) | 187.4 um x 110.0 um, 20,617 um2 |
 
 `signoff/pqc_ota.toml` signs off the drawn amplifier, and `signoff/pipquietclock.toml` simulates it as extracted wherever pqc_ota appears. The planted fault `tests/faults/layout_nwell_vdd.patch` ties the input well to vdd and fails LVS.
 
