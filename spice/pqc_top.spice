@@ -15,7 +15,7 @@ xrtrim VDD VSS ir tap TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 pqc_rtrim
 
 * detector, integrator and filter on the detector's phases
 xscdet VDD VSS run_en run_enb ck vc tap ph1 ph2 pqc_scdet
-xota VDD VSS run_en iota vc tap vctrl pqc_ota
+xota VDD VSS run_en run_enb iota vc tap vctrl pqc_ota
 xfilter VDD VSS run_en run_enb vctrl vpre ph1 ph2 pqc_filter
 
 * ring and output
