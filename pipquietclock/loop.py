@@ -30,22 +30,15 @@ SEARCH_SETTLE_PCT = 0.2
 # read 9 to 10 us after the start, where the loop has settled at every corner's process
 SEARCH_STOP = 10.0e-6
 
-# time step and solver options of each attempt. The SG13G2 device models can fail their own
-# convergence test at a flip of the VCO's restorer, at a point that moves with any change of the
-# deck, so a stalled run is repeated from the start with the next attempt
-TRAP = (0.4e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
-GEAR = (0.4e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 method=gear")
+# step limit and solver options of each attempt. The SG13G2 device models can fail their own
+# convergence test at a point that moves with any change of the deck, so a stalled run is repeated
+# from the start with the next attempt. At tt each attempt locked within 0.005% of a run at reltol
+# 2e-5 (doc/notes/loop-cpu-rate.md); the trapezoidal one is the cheapest but has stalled most often
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
-# the last two are tighter than TRAP, whose frequency stays within 0.005% of a run at reltol 2e-5
-FINE_TRAP = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=trap")
-FINER_GEAR = (0.2e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-10 vntol=1e-5 method=gear")
-
-# the search is short, so a stall costs little and it starts with the cheapest attempt; the long
-# runs start with the one that ran every long deck of the CI record through, at about 1.5 times the
-# CPU. The fine gear attempt stalled in the search at ff once the amplifier's start was changed, so
-# two more attempts follow the three of the record
-SEARCH_ATTEMPTS = (TRAP, FINE_GEAR, GEAR, FINE_TRAP, FINER_GEAR)
-ATTEMPTS = (FINE_GEAR, TRAP, GEAR, FINE_TRAP, FINER_GEAR)
+HALF_GEAR = (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
+TRAP = (1e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
+COARSE_GEAR = (1e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
+ATTEMPTS = (FINE_GEAR, HALF_GEAR, TRAP, COARSE_GEAR)
 
 
 class BenchError(RuntimeError):
@@ -158,7 +151,7 @@ def search(folder):
     name = f"search_code{CENTRE_CODE}"
     run(folder, name, lambda attempt: deck(
         f"pipquietclock trim search, code {CENTRE_CODE}", SEARCH_TEMP, [(0, SEARCH_VDD)],
-        [(0, CENTRE_CODE)], SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt), SEARCH_ATTEMPTS)
+        [(0, CENTRE_CODE)], SEARCH_VDD, SEARCH_STOP, name + ".txt", attempt))
     _, _, rising = rising_edges(folder, name + ".txt", SEARCH_VDD)
     print(f"search_vdd_v = {SEARCH_VDD}")
     print(f"search_temp_c = {SEARCH_TEMP}")

@@ -11,8 +11,8 @@ CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 CORNER_TEMPS = {"tt": 27, "ss": 105, "ss_cold": -40, "ff": -40, "ff_hot": 105}
 TARGET_HZ = 16e6
 
-# C_2 is one C_S plate beside C_I's four larger plates, with its 20 fF of wire
-C2_SHARE = 25.77 ** 2 / (4 * 41.47 ** 2)
+# C_2 is one 36.5 um plate beside C_I's four 49.07 um plates, with its 20 fF of wire
+C2_SHARE = 36.5 ** 2 / (4 * 49.07 ** 2)
 C2_WIRE = 20e-15
 
 

@@ -60,8 +60,8 @@ N 1220 0 2400 0 {}
 N 2400 0 2550 0 {}
 N 2550 0 2900 0 {}
 C {lab_wire.sym} 1700 0 0 0 {name=l5 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS1N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=1.52p ad=2.04p ps=9.52u pd=14.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MS1P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.08p ad=3.04p ps=26.04u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS1N model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=6 m=1 as=2.28p ad=3.06p ps=14.28u pd=21.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MS1P model=sg13_lv_pmos spiceprefix=X w=24u l=0.13u ng=6 m=1 as=6.12p ad=4.56p ps=39.06u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 100 0 0 {name=l6 lab=ph1d}
 C {lab_pin.sym} 1180 100 0 0 {name=l7 lab=ph1b}
 N 1020 0 1020 70 {}
@@ -70,10 +70,10 @@ N 1020 100 1080 100 {}
 C {lab_pin.sym} 1080 100 0 1 {name=l8 lab=vss}
 N 1220 100 1280 100 {}
 C {lab_pin.sym} 1280 100 0 1 {name=l9 lab=vdd}
-T {C_z onto out in phase 1,
-10 kOhm at worst (ss, -40 C,
-node near 0.55 V), settles
-within the phase} 820 -90 0 0 0.2 0.2 {}
+T {C_z onto out in phase 1, about
+7 kOhm at worst (ss, -40 C, node near
+0.55 V), so the 1.4 pF settles within
+the phase} 820 -90 0 0 0.2 0.2 {}
 N 1020 130 1020 160 {}
 N 1220 130 1220 160 {}
 N 1020 160 1120 160 {}
@@ -82,10 +82,10 @@ N 1220 160 1300 160 {}
 N 1300 160 1500 160 {}
 N 1500 160 1700 160 {}
 C {lab_wire.sym} 1400 160 0 0 {name=l10 lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 1120 270 0 0 {name=CZ model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1120 270 0 0 {name=CZ model=cap_cmim spiceprefix=X w=30.49u l=30.49u m=1}
 N 1120 160 1120 240 {}
 N 1120 300 1120 400 {}
-T {C_z, the detector's C_S plate,
+T {C_z, 1.4 C_S, since
 C_z/C_I = C_S/C_H puts the zero
 on the detector pole} 900 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 270 0 0 {name=CWZ model=cparasitic spiceprefix=X C=5f}
@@ -93,8 +93,8 @@ N 1300 160 1300 240 {}
 N 1300 300 1300 400 {}
 T {short run, as on
 the detector's C_S} 1315 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 210 0 0 {name=MS2N model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.04p ad=1.52p ps=14.04u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 210 0 0 {name=MS2P model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=3.04p ad=4.08p ps=17.52u pd=26.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 210 0 0 {name=MS2N model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=6 m=1 as=3.06p ad=2.28p ps=21.06u pd=14.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 210 0 0 {name=MS2P model=sg13_lv_pmos spiceprefix=X w=24u l=0.13u ng=6 m=1 as=4.56p ad=6.12p ps=26.28u pd=39.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1460 210 0 0 {name=l11 lab=ph2d}
 C {lab_pin.sym} 1660 210 0 0 {name=l12 lab=ph2b}
 N 1500 160 1500 180 {}
@@ -113,22 +113,23 @@ N 1850 270 2000 270 {}
 N 2000 270 2150 270 {}
 N 2150 270 2300 270 {}
 C {lab_wire.sym} 1780 270 0 0 {name=l15 lab=zi}
-C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CI1 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CI2 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
-C {sg13g2_pr/cap_cmim.sym} 2150 300 0 0 {name=CI3 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
-C {sg13g2_pr/cap_cmim.sym} 2300 300 0 0 {name=CI4 model=cap_cmim spiceprefix=X w=41.47u l=41.47u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CI1 model=cap_cmim spiceprefix=X w=49.07u l=49.07u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CI2 model=cap_cmim spiceprefix=X w=49.07u l=49.07u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2150 300 0 0 {name=CI3 model=cap_cmim spiceprefix=X w=49.07u l=49.07u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2300 300 0 0 {name=CI4 model=cap_cmim spiceprefix=X w=49.07u l=49.07u m=1}
 N 1850 330 1850 400 {}
 N 2000 330 2000 400 {}
 N 2150 330 2150 400 {}
 N 2300 330 2300 400 {}
-T {C_I, four 2.59 pF plates, 3.4% over C_H's
-plates for the amplifier gate and wire on vc
-and the switches' share of C_z} 1780 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C2 model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
+T {C_I, four 3.63 pF plates, 1.4 times C_H and 3.4% over
+for the amplifier gate and wire on vc and the switches'
+share of C_z; its size sets the crossover at ff} 1780 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C2 model=cap_cmim spiceprefix=X w=36.5u l=36.5u m=1}
 N 2400 0 2400 270 {}
 N 2400 330 2400 400 {}
-T {1 pF, pole f_s C_z/C_2
-near 8 Mrad/s} 2360 480 0 0 0.2 0.2 {}
+T {2 pF against the detector's sawtooth
+and supply coupling, pole f_s C_z/C_2
+near 5.6 Mrad/s} 2360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2550 300 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
 N 2550 0 2550 270 {}
 N 2550 330 2550 400 {}

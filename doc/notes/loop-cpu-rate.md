@@ -75,3 +75,34 @@ With the fast-start bias cell and the amplifier's new start, the clean-clone CI 
 | faults | 7.7 | the planted faults' runs, 462 s |
 
 Thirteen runs stalled: the trapezoidal attempt of the searches at tt, ff and ff_hot and of both tempco searches, the ff and ff_hot searches again with the fine gear attempt, the phased run at ff with the fine gear attempt, the tempco supplies at -40 C twice, and the phased run at tt three times (fine gear at 30.33 us, trapezoidal at 8.86 us, gear at 13.92 us) before the trapezoidal attempt at 0.25 ns ran it through. The stalled attempts cost tt about 40 minutes of its 70.8.
+
+## Rates of the dynamics and cost changes
+
+Each stage below is the sim deck at tt cut to 6 us (enable at 0.2 us), with the step limit of 0.25 ns given as TMAX and gear at reltol 1e-4, run by ngspice directly in the folder that `signoff sim` made. Two such runs went at once on the 8-core machine, which was otherwise lightly loaded, so the rates compare with each other and not with the tables above.
+
+| Stage | Cells | CPU | CPU per simulated us | Time points |
+|---|---|---|---|---|
+| S0 | commit bc68ccd: R_z, latch restorer, five enable buffers | 162.7 s | 27.1 s | 32,608 |
+| S1 | S0 with the comparator restorer of pqc_vco | 158.1 s | 26.3 s | 32,732 |
+| S2 | commit 4a650fa with the latch restorer: switched-capacitor zero with its phase buffers, PTAT amplifier sink, one run-enable buffer | 187.9 s | 31.3 s | 34,745 |
+| S3 | S2 with the comparator restorer | 184.3 s | 30.7 s | 34,783 |
+| S4 | commit 2a2fe36: S3 with the amplifier's own enable inverters gone | 187.1 s | 31.2 s | 34,779 |
+
+The comparator restorer saves 2 to 3%. The switched-capacitor zero, its four phase buffers and two transmission gates, and the PTAT sink's seven devices cost 15%, because every detector cycle now adds eight edges to the chain that the solver follows, and removing sixteen enable devices does not win that back. The ring's MOS capacitors stay (doc/notes/vco-ring-mim-capacitors.md), and the detector's divider keeps its own clock inverter, because the restorer's nodes are not at full swing before its NAND, so no stage of the chain was saved there.
+
+## Step limit and integration
+
+The sim deck at tt (10 us, commit 4153f43 with the one-buffer top) was run with its step limit and solver options changed one at a time, eight to twelve runs at once, so the CPU figures compare only within this table. The frequency is the mean over 9 to 10 us, against the run at reltol 2e-5.
+
+| Run | CPU | Time points | Frequency | From the reference |
+|---|---|---|---|---|
+| gear, reltol 1e-4, vntol 1e-5, TMAX 0.25 ns (FINE_GEAR) | 317 s | 58,245 | 16.03877 MHz | -0.0012% |
+| the same at TMAX 0.5 ns (HALF_GEAR) | 287 s | 44,138 | 16.03888 MHz | -0.0005% |
+| the same at TMAX 1 ns (COARSE_GEAR) | 289 s | 39,297 | 16.03927 MHz | +0.0019% |
+| trapezoidal, reltol 2e-4, TMAX 1 ns (TRAP) | 209 s | 21,847 | 16.03832 MHz | -0.0040% |
+| gear, reltol 2e-5, TMAX 0.25 ns (reference) | 445 s | 78,240 | 16.03896 MHz | |
+| trapezoidal, reltol 1e-4, TMAX 1 ns | stalled at 0.92 us | | | |
+| trapezoidal, reltol 2e-4, TMAX 2 ns | stalled at 5.90 us | | | |
+| trapezoidal, reltol 1e-4, TMAX 1 ns, cshunt 0.1 fF | 225 s | 28,449 | 16.03571 MHz | -0.0203% |
+
+Every kept setting stays within 0.005% of the reference. The 0.1 fF that cshunt puts on every node moved the frequency by 0.02%, mostly through C_S, so it is used only in the detector and filter benches, whose figures are ratios. The loop runs start with FINE_GEAR, which ran every long deck through in the CI record, and fall back to HALF_GEAR, TRAP and COARSE_GEAR in that order. TRAP is the cheapest, but the trapezoidal attempts have stalled most often, at the ff searches in every CI run of the record and again in the scratch runs above.
