@@ -2,11 +2,12 @@
 import os
 import sys
 
-from . import loop, measure
+from . import loop, measure, trimmed
 from .trim import TARGET_HZ
 
-LOCK_END = 12.0e-6
-HOLD = 6.0e-6
+# the trimmed bench's lock and supply holds
+LOCK_END = trimmed.LOCK_END
+HOLD = trimmed.HOLD
 
 
 def main():

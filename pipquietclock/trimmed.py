@@ -6,14 +6,15 @@ import sys
 from . import loop, measure
 from .trim import TARGET_HZ, step_toward_centre
 
-# phased transient, in seconds
-LOCK_END = 12.0e-6
+# phased transient, in seconds; each phase is the settling profile's longest time at tt, ss and ff
+# (doc/notes/loop-settling-profile.md) with about 25% added for the slower crossover of C_I = 14 pF
+LOCK_END = 14.0e-6
 RIPPLE_TIME = 5.0e-6
 RIPPLE_PERIOD = 1.0e-6
 RIPPLE_PP = 0.030
-HOLD = 6.0e-6
-RETURN_HOLD = 3.0e-6
-STEP_SETTLE = 9.0e-6
+HOLD = 8.5e-6
+RETURN_HOLD = 8.5e-6
+STEP_SETTLE = 11.0e-6
 REENABLE_OFF = 1.0e-6
 
 
