@@ -22,23 +22,24 @@ WINDOW = 1.0e-6
 # a window is read only when the window of equal count before it gives the same frequency
 SETTLE_PCT = 0.02
 
-# the search window only picks the code, so it is held to an eighth of a 1.645% step; the slow
-# process at 27 C still moves 0.03% between 9.5 and 10 us
+# the search window only picks the code, so it is held to an eighth of a 1.645% step
 SEARCH_SETTLE_PCT = 0.2
 
 # one run at the centre code finds the code, because the steps are linear in R; its window is
-# read 9 to 10 us after the start, where the loop has settled at every corner's process
-SEARCH_STOP = 10.0e-6
+# read 7 to 8 us after the start, where every corner's process is within a tenth of a step of
+# its final frequency
+SEARCH_STOP = 8.0e-6
 
 # step limit and solver options of each attempt. The SG13G2 device models can fail their own
 # convergence test at a point that moves with any change of the deck, so a stalled run is repeated
 # from the start with the next attempt. At tt each attempt locked within 0.005% of a run at reltol
-# 2e-5 (doc/notes/loop-cpu-rate.md); the trapezoidal one is the cheapest but has stalled most often
+# 2e-5 (doc/notes/loop-cpu-rate.md); the trapezoidal one is the cheapest but has stalled most often,
+# and the first ran the scratch runs of the final filter through at ff
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 HALF_GEAR = (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 TRAP = (1e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
 COARSE_GEAR = (1e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
-ATTEMPTS = (FINE_GEAR, HALF_GEAR, TRAP, COARSE_GEAR)
+ATTEMPTS = (HALF_GEAR, FINE_GEAR, TRAP, COARSE_GEAR)
 
 
 class BenchError(RuntimeError):

@@ -15,16 +15,20 @@ RIPPLE_PP = 0.030
 HOLD = 8.5e-6
 RETURN_HOLD = 8.5e-6
 STEP_SETTLE = 11.0e-6
+
+# make ripple reads only the burst, whose period spread does not need the 0.02% settling of the
+# rows' windows, so its lock is shorter
+QUICK_LOCK_END = 7.0e-6
 REENABLE_OFF = 1.0e-6
 
 
-def timeline(corner_vdd):
+def timeline(corner_vdd, lock_end=LOCK_END):
     """Supply points, the window of each supply end, the window before the trim step and its time.
 
     The supply comes back to the corner's own level before the step, so that the step runs there.
     """
-    ripple = (LOCK_END + RIPPLE_TIME, RIPPLE_PERIOD, RIPPLE_PP)
-    points, windows, time = loop.supply_timeline(corner_vdd, LOCK_END, ripple, HOLD)
+    ripple = (lock_end + RIPPLE_TIME, RIPPLE_PERIOD, RIPPLE_PP)
+    points, windows, time = loop.supply_timeline(corner_vdd, lock_end, ripple, HOLD)
     points.append((time + loop.RAMP, corner_vdd))
     time += loop.RAMP + RETURN_HOLD
     points.append((time, corner_vdd))
@@ -32,9 +36,9 @@ def timeline(corner_vdd):
 
 
 def run_ripple(folder, code, corner_vdd, corner_temp):
-    """Lock and the ripple burst alone, for make ripple."""
-    points, windows, _, _ = timeline(corner_vdd)
-    stop = LOCK_END + RIPPLE_TIME
+    """A short lock and the ripple burst alone, for make ripple."""
+    points, windows, _, _ = timeline(corner_vdd, QUICK_LOCK_END)
+    stop = QUICK_LOCK_END + RIPPLE_TIME
     name = "ripple"
     loop.run(folder, name, lambda attempt: loop.deck(
         f"pipquietclock lock and ripple at code {code}", corner_temp, points,
@@ -44,7 +48,7 @@ def run_ripple(folder, code, corner_vdd, corner_temp):
     locked, drift = loop.settled_frequency(rising, windows[corner_vdd], loop.supply_label(corner_vdd))
     print(f"freq_mhz_{loop.supply_label(corner_vdd)} = {locked / 1e6:.5f}")
     print(f"spread_before_pp_pct = {measure.period_deviation_pp(rising, *windows[corner_vdd]):.4f}")
-    print(f"ripple_pp_pct = {measure.period_deviation_pp(rising, LOCK_END, stop):.4f}")
+    print(f"ripple_pp_pct = {measure.period_deviation_pp(rising, QUICK_LOCK_END, stop):.4f}")
     return drift
 
 
