@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pipquietclock was reviewed before any circuit existed, by hand calculation from the plan and the PDK's model files, in passes that were given only the requirements and the plan. A second review of the plan added cases R2-1 and R2-2, and a review of the first loop as landed, with its netlists, benches, CI record and timing runs, added RL1 to RL9. Each finding below has a failing case, a fix, and the test or run that covers it. Where the covering part is not built yet, the finding is listed in ``signoff/pending`` under its own key.
+The plan of pipquietclock was reviewed before any circuit existed, by hand calculation from the plan and the PDK's model files, in passes that were given only the requirements and the plan. A second review of the plan added cases R2-1 and R2-2, a review of the first loop as landed, with its netlists, benches, CI record and timing runs, added RL1 to RL9, and a review of the loop with every corner closed, its drawn amplifier and drawn schematics added RC1 to RC6. Each finding below has a failing case, a fix, and the test or run that covers it. Where the covering part is not built yet, the finding is listed in ``signoff/pending`` under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,33 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - The scdet bench's duty sweep set 5, 4 and 6% duty instead of 50, 40 and 60%, and its option line stood before ``reset``, which discards it.
      - The duty is written as a fraction of one, and the bench prints the duty measured on ck for each setting. Its gmin and abstol stand in the netlist's options, which ``reset`` keeps, and carry all five corners through.
      - Row ``scdet_duty_shift`` at every corner, with ``duty_meas_40_pct``, ``duty_meas_50_pct`` and ``duty_meas_60_pct`` in its log.
+   * - RC1
+     - serious
+     - Slow tails. The zero of R_z C_I followed the rppd sheet and the MIM density while the detector pole is fixed by the locked frequency and C_S/C_H, so the two parted by about 20% at ss and ff and left a doublet after every disturbance. The trimmed bench needed 12 us from enable and 6 to 9 us after each supply ramp or trim step, 49 simulated us a corner.
+     - R_z is a capacitor C_z switched by the detector's own phases at f/2, with C_z/C_I = C_S/C_H (1.4 pF and 14 pF), so that zero and pole are one capacitor ratio at every corner. pqc_scdet hands ph1 and ph2 to pqc_filter, whose buffers keep the phase lines' load at two small gates. C_R (10 pF) already matched the detector pole with the selector's 3.7 to 3.9% of R_tap counted. The profiles before and after the change at tt, ss and ff are in doc/notes/loop-settling-profile.md: the trim step settles about 1 us sooner at tt and ff, but the enable and supply phases did not shorten, because the mirror currents rise with the reference pole after enable and the crossover at ss is low. The phases are set from those profiles with margin.
+     - Rows ``filter_zero_ratio_low`` and ``filter_zero_ratio_high`` (filter bench, measured ratio of the zero's and the detector's time constants, 0.9 to 1.1) at every corner, the trimmed bench's settling check at every corner, and the settling profiles.
+   * - RC2
+     - serious
+     - Stability at ff. The stability row read 19.36% against 20%, about 48 degrees of phase margin, because the crossover spreads about 4:1 over the corners while the lag of C_2, of the amplifier's mirror poles and of the half-rate sampling does not scale with it. The step ran at the last supply end.
+     - The amplifier's bias from pqc_bias rises with absolute temperature (a Widlar sink with a feedback mirror), so its Gm stays within 3.3% over -40 to 105 C at tt. C_I and C_z are 1.4 times the first sizes, which lowers every crossover and raises the pole of C_2, and the trim step runs at the corner's own supply after the supply returns there. The process spread of Gm (1.41:1, from the rppd corner) and of the VCO gain (1.74:1) remains. The crossover and margin at every corner are in doc/loop-stability.md.
+     - Rows ``stability`` at every corner, ``ota_gm_temperature`` and ``ota_bias_lag``, and doc/loop-stability.md.
+   * - RC3
+     - serious
+     - Enable wired into every cell. EN drove five cells directly, each with its own buffer, so a fall of EN stopped the ring within a period and no logic clocked by CLK_OUT could sequence it. The node between R_z and C_I was not tied while disabled, so a quick re-enable started from another state.
+     - pqc_top has one run-enable buffer (two inverters) whose two outputs drive every cell, the drawn amplifier included. Every storage node of the filter is tied to vpre while disabled, C_I's as well, and C_z rests on out through the held phase. The control logic that lowers run-enable after closing the gate comes with the next part of the work.
+     - ``make reenable`` at tt and ss_cold (doc/notes/loop-reenable.md). The logic's bench, the reset test and the loop benches with the logic are listed in ``signoff/pending``.
+   * - RC4
+     - serious
+     - Cost and stalls. The loop cost 28 to 40 s of CPU a simulated microsecond, 13 attempts stalled in one CI run and took 29% of the loop runs' time, and the long runs stepped at 0.25 ns because no maximum step was given.
+     - The VCO's restorer is an NMOS pair with a mirror load on two ring nodes and a NAND with en, with no regenerative node. Every loop deck gives its step limit, and the attempts kept are within 0.005% of a run at reltol 2e-5. The ring keeps its MOS capacitors, because MIM ones broke the VCO's start and range rows. The changes are measured one at a time in doc/notes/loop-cpu-rate.md: the restorer saved 2 to 3%, and the switched-capacitor zero with its buffers cost 15%.
+     - Stalled attempts counted in the closing CI run, and ``ci_time`` in ``signoff/pending`` until CI meets its budget.
+   * - RC5
+     - moderate
+     - Measurement floor. Consecutive periods alternate with the half-rate detector, so a window with an odd count of periods is biased by up to the difference over twice the count.
+     - Every window averages an even count of whole periods from an even edge of the record, which is one detector phase, and the drift check compares it with the window of equal count just before it.
+     - tests/test_measure.py reads a synthetic alternating-period clock exactly at both starting phases and shows the bias of an odd count.
+   * - RC6
+     - moderate
+     - function_typical was read without the settling check of the trimmed bench.
+     - The sim bench prints the drift of its last window against the one before (``settle_sim_pct``) and fails above 0.02%.
+     - Row ``function_typical``, and tests/test_loop_benches.py with a settled and a drifting clock.

@@ -22,13 +22,13 @@ The bias current cancels, and the supply cancels to first order because both mir
 |---|---|
 | pqc_bias | input diode (a replica of the VCO's voltage-to-current device), cascoded PMOS mirrors for I_R and I_SC whose diode runs at four times their current for a fast start, a sink for the amplifier bias that rises with absolute temperature so that its Gm stays flat |
 | pqc_rtrim | rppd string with an rhigh segment at its ground end, 32 taps, two ranks of NMOS selector switches driven by static NOR decoders of the trim bits |
-| pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
-| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror whose cascode bias is held at vss while EN is low |
-| pqc_filter | C_I in series with R_z, C_2, enable switch from VCTRL to vpre |
+| pqc_scdet | single-phase clocked divide-by-two, cross-coupled NOR non-overlap generator whose phases ph1 and ph2 also clock the filter, C_S, C_H, C_R on the tap, enable switch from vc to the tap |
+| pqc_ota | Krummenacher PMOS input stage in its own n-well, two tails, cascoded NMOS load mirrors, cascoded PMOS turnaround mirror whose cascode bias is held at vss while the loop is disabled |
+| pqc_filter | C_I in series with a switched-capacitor zero resistor (C_z and two transmission gates on the detector's buffered phases), C_2, switches that tie VCTRL and the C_I node to vpre while the loop is disabled |
 | pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer of an NMOS pair on two ring nodes with a mirror load and a NAND with EN |
 | pqc_buf | tapered inverters for the 100 fF load |
 
-The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE.
+The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE. It holds the one run-enable buffer, two inverters from EN whose outputs (run_en and its complement) drive the enable of every cell, so that control logic can later sit between EN and that buffer.
 
 ## Design values
 
@@ -38,8 +38,8 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 | R_tap | 125 kOhm at code 15, steps of 1.645% of R_nom, 0.753 to 1.263 R_nom | rhigh segment of 6.9% of R_nom at the ground end, from the string's simulated coefficient; four tap switches and one group switch on at any code |
 | C_S, C_H | 1 pF, 10 pF | the detector runs from the ring clock divided by two, so its phases have 50% duty |
 | C_R | 10 pF on the tap | gives the reference the detector's pole, for the start and for trim steps |
-| Amplifier | I0 = 1 uA, K = 3, Gm0 8.7 uS at tt, A0 68 dB | 3.5 uA with its bias and turnaround mirror |
-| C_I, R_z, C_2 | 10 pF, 128 kOhm, 2 pF | R_z C_I matches the detector pole at half the clock rate |
+| Amplifier | I0 = 1 uA at 27 C rising with absolute temperature, K = 3, Gm0 8.9 uS at tt, A0 68 dB | Gm within 3.3% from -40 to 105 C at tt |
+| C_I, C_z, C_2 | 14 pF, 1.4 pF, 2 pF | C_z switched at half the clock rate is a resistor of about 90 kOhm, and C_z/C_I = C_S/C_H puts the zero on the detector pole at every corner; C_I sets the crossover, C_2 holds the detector's sawtooth and supply coupling off VCTRL |
 | VCO | 8:1 replica of the bias diode, 1:2 rail mirror, about 27 uA at 16 MHz | gain 56 to 98 MHz/V over the corners |
 
 ## Pins
@@ -126,7 +126,8 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make sim CORNER=.. TEMP=.. VDD=..` | the loop from enable at code 15 (corners tt, ss, ss_cold, ff, ff_hot; -40 to 105 C; 1.08 to 1.32 V) |
-| `make ripple CORNER=ss` | the trimmed bench at the corner, which locks and then applies a 30 mV, 1 MHz square ripple to VDD for 5 us, and prints the peak-to-peak period deviation |
+| `make ripple CORNER=ss` | the trimmed bench's search, a 7 us lock at the corner and a 30 mV, 1 MHz square ripple on VDD for 5 us; it prints the code, the locked frequency and then the peak-to-peak period deviation as each is read, and exits 0 once that figure is printed (signoff itself ends unmet, because the bench's other rows are not run) |
+| `make reenable CORNER=tt` | the trimmed bench's search, a lock, EN low for 1 us and a second lock, with the lock time and the largest excursion from 16 MHz of each lock |
 | `make ota-mc` | 40 fixed-seed mismatch runs of the amplifier |
 | `make crossings` | one run of each block bench where the ranges cross, written to doc/crossings.md |
 | `make signoff` | the whole sign-off run, as CI runs it |
