@@ -26,9 +26,9 @@ SETTLE_PCT = 0.02
 SEARCH_SETTLE_PCT = 0.2
 
 # one run at the centre code finds the code, because the steps are linear in R; its window is
-# read 7 to 8 us after the start, where every corner's process is within a tenth of a step of
-# its final frequency
-SEARCH_STOP = 8.0e-6
+# read 8 to 9 us after the start. At 8 us the slow process still moved 0.17% a window, close to
+# the search's own limit
+SEARCH_STOP = 9.0e-6
 
 # step limit and solver options of each attempt. The SG13G2 device models can fail their own
 # convergence test at a point that moves with any change of the deck, so a stalled run is repeated
