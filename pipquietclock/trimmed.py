@@ -6,15 +6,15 @@ import sys
 from . import loop, measure
 from .trim import TARGET_HZ, step_toward_centre
 
-# phased transient, in seconds; each phase is the settling profile's longest time at tt, ss and ff
-# (doc/notes/loop-settling-profile.md) with about 25% added for the slower crossover of C_I = 14 pF
+# phased transient, in seconds; each phase is the longest settling time of the profiles at five
+# corners (doc/notes/loop-settling-profile.md), always at ss, with 1.5 to 3.5 us added
 LOCK_END = 14.0e-6
 RIPPLE_TIME = 5.0e-6
 RIPPLE_PERIOD = 1.0e-6
 RIPPLE_PP = 0.030
-HOLD = 8.5e-6
-RETURN_HOLD = 8.5e-6
-STEP_SETTLE = 11.0e-6
+HOLD = 10.0e-6
+RETURN_HOLD = 12.0e-6
+STEP_SETTLE = 13.0e-6
 
 # make ripple reads only the burst, whose period spread does not need the 0.02% settling of the
 # rows' windows, so its lock is shorter
