@@ -23,3 +23,17 @@ Phased runs at commit 5f4ed2c (C_z switched on the detector's phases, C_2 = 1 pF
 | ff (30) | 7.90 us | 5.37 us | 5.11 us | over 3 us | 4.96 us | 14.27% |
 
 The zero now sits on the detector pole at every corner (filter bench, zero_ratio 0.978 to 1.023), and the trim step settles about 1 us sooner at tt and ff. The profile did not shorten as a whole, for two reasons that the zero does not touch. After enable the mirror currents and with them the tap and the detector node rise with the reference pole (R_tap plus the selector) C_R of about 1.35 us, so the frequency follows the residue of the two poles' mismatch for about eight of those time constants (a probed run at tt shows the tap 0.4% below its final value 8 us after enable). At ss the crossover is the lowest of all corners, about 0.9 Mrad/s, and a supply ramp of 120 mV moves the ring 1.4% at once, which decays with about 1.1 us and then more slowly.
+
+## Final filter, all five corners
+
+Phased runs at commit 9f4d4f1 (C_I = 14 pF, C_z = 1.4 pF, C_2 = 2 pF, `signoff sim signoff/pipquietclock.toml trimmed -j 5 --samples 0`, FINE_GEAR), with phases of 14, 5, 9, 9, 9 and 11 us. The return ramp goes from the last supply end back to the corner's own supply before the step.
+
+| Corner (code) | Enable | Supply ramp 1 | Supply ramp 2 | Return ramp | Trim step | Overshoot |
+|---|---|---|---|---|---|---|
+| tt (15) | 9.36 us | 5.42 us | 5.35 us | 5.10 us | 4.94 us | 0.66% |
+| ss (4) | 10.06 us | 8.88 us | 8.30 us | over 9 us (0.0325%) | 10.66 us | 0.05% |
+| ss_cold (4) | 8.71 us | 5.83 us | 5.35 us | 7.23 us | 7.61 us | 0.03% |
+| ff (30) | 7.76 us | 5.11 us | 4.97 us | 4.95 us | 5.07 us | 6.04% |
+| ff_hot (30) | 7.92 us | 4.34 us | 4.14 us | 4.49 us | 5.33 us | 0.46% |
+
+The larger C_I lowers every crossover by 1.4 times, which brings the overshoot at ff to 6% and lengthens the tails at ss, where the crossover is lowest. The trimmed bench's phases are the ss column with 1.5 to 3.5 us added: 14 us to lock, holds of 10 us after each 0.5 us ramp, 12 us after the return and 13 us after the step.
