@@ -3,36 +3,16 @@
 usage: python3 tools/loop_stability.py SPEC_FOLDER "run description" > doc/loop-stability.md
 """
 import math
-import os
-import re
 import sys
 
+from run_logs import InputError, figure
+
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
-CORNER_TEMPS = {"tt": 27, "ss": 105, "ss_cold": -40, "ff": -40, "ff_hot": 105}
 TARGET_HZ = 16e6
 
 # C_2 is one 36.5 um plate beside C_I's four 49.07 um plates, with its 20 fF of wire
 C2_SHARE = 36.5 ** 2 / (4 * 49.07 ** 2)
 C2_WIRE = 20e-15
-
-
-class InputError(ValueError):
-    pass
-
-
-def figure(spec, bench, corner, name, log="run.log"):
-    """The one value of name that the bench printed at the corner, at the corner's own temperature."""
-    folders = (corner, f"{corner}_temp_{CORNER_TEMPS[corner]:.1f}")
-    paths = [os.path.join(spec, bench, folder, log) for folder in folders]
-    path = next((path for path in paths if os.path.exists(path)), paths[0])
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise InputError(f"no log {path}") from error
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise InputError(f"{path} holds {len(found)} lines of {name}, not one")
-    return float(found[0])
 
 
 def margin(kvco_mhz_per_v, vr_v, gm_us, lag_1mrad_deg, rz_kohm, tau_zero_us):

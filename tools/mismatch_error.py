@@ -5,15 +5,12 @@ usage: python3 tools/mismatch_error.py SPEC_FOLDER "run description" > doc/misma
 import csv
 import math
 import os
-import re
 import sys
+
+from run_logs import InputError, figure
 
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 LIMIT_PCT = 3.0
-
-
-class InputError(ValueError):
-    pass
 
 
 def read_rows(spec):
@@ -38,15 +35,7 @@ def sigma(rows, row, corner):
 
 
 def reference_voltage(spec, corner):
-    path = os.path.join(spec, "trimmed", corner, "command.log")
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise InputError(f"no trimmed log {path}") from error
-    found = re.findall(r"^vr_v = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise InputError(f"{path} holds {len(found)} vr_v lines, not one")
-    return float(found[0])
+    return figure(spec, "trimmed", corner, "vr_v", "command.log")
 
 
 def offset_share_pct(offset_sigma_mv, vr_v):

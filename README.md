@@ -103,8 +103,9 @@ The figures below are from `make netlists gds layout` at commit bf071c9, on the 
 
 ## Known limitations
 
-- The loop transient costs about 32 s of CPU for each simulated microsecond at tt when it runs alone, and 35 to 55 s when several run at once. The trimmed bench simulates 49 us a corner, so the whole CI run is over its 120 CPU-minute budget (338 CPU-minutes and 79 minutes on 8 cores in the clean-clone run of commit 28e0dd5, see `signoff/pending`, ci_time).
-- ngspice's transient can stall ("timestep too small") at flips of the VCO's level restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other integration settings, up to five attempts, and say so in their logs (doc/notes/loop-solver-stall.md). The sim deck makes one attempt, with the settings that have run most long decks through, because signoff reads a stall in its log as a failed run.
+- The loop transient costs about 29 to 31 s of CPU for each simulated microsecond at tt, and the trimmed bench simulates 74.5 us a corner, because its phases follow the slowest settling profile, at ss (doc/notes/loop-settling-profile.md). The whole CI run is therefore over its 120 CPU-minute budget (`signoff/pending`, ci_time, with the closing CI run's figures in doc/results.md).
+- The ripple row is met at every corner but stands above the plan's 1% budget. The run-enable rides on VDD and reaches the VCO's enable cascode, and the switched-capacitor zero leaves a small alternation of periods at half the clock rate (doc/notes/loop-ripple-enable-coupling.md, doc/notes/loop-filter-sizing.md).
+- ngspice's transient can still stall ("timestep too small") at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other settings and say so in their logs. The detector and filter benches carry 0.1 fF from every node to ground (`cshunt`), which ran all their corners through.
 - The VCO's top frequency at ss is below its own 30 MHz target, and three recorded attempts found no branch that raises it without moving the VCO gain at the lock point (doc/notes/vco-range-high.md).
 - The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.
 - Only pqc_ota is drawn. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
