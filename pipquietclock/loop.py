@@ -33,13 +33,14 @@ SEARCH_STOP = 9.0e-6
 # step limit and solver options of each attempt. The SG13G2 device models can fail their own
 # convergence test at a point that moves with any change of the deck, so a stalled run is repeated
 # from the start with the next attempt. At tt each attempt locked within 0.005% of a run at reltol
-# 2e-5 (doc/notes/loop-cpu-rate.md); the trapezoidal one is the cheapest but has stalled most often,
-# and the first ran the scratch runs of the final filter through at ff
+# 2e-5 (doc/notes/loop-cpu-rate.md). FINE_GEAR ran every corner's phased run through with the final
+# filter, while HALF_GEAR stalled in three of five in CI; the trapezoidal one is the cheapest but has
+# stalled most often
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 HALF_GEAR = (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 TRAP = (1e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
 COARSE_GEAR = (1e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
-ATTEMPTS = (HALF_GEAR, FINE_GEAR, TRAP, COARSE_GEAR)
+ATTEMPTS = (FINE_GEAR, HALF_GEAR, TRAP, COARSE_GEAR)
 
 
 class BenchError(RuntimeError):

@@ -18,7 +18,7 @@ STEP_SETTLE = 13.0e-6
 
 # make ripple reads only the burst, whose period spread does not need the 0.02% settling of the
 # rows' windows, so its lock is shorter
-QUICK_LOCK_END = 7.0e-6
+QUICK_LOCK_END = 6.0e-6
 REENABLE_OFF = 1.0e-6
 
 

@@ -127,7 +127,7 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make sim CORNER=.. TEMP=.. VDD=..` | the loop from enable at code 15 (corners tt, ss, ss_cold, ff, ff_hot; -40 to 105 C; 1.08 to 1.32 V) |
-| `make ripple CORNER=ss` | the trimmed bench's search, a 7 us lock at the corner and a 30 mV, 1 MHz square ripple on VDD for 5 us; it prints the code, the locked frequency and then the peak-to-peak period deviation as each is read, and exits 0 once that figure is printed (signoff itself ends unmet, because the bench's other rows are not run) |
+| `make ripple CORNER=ss` | the trimmed bench's search, a 6 us lock at the corner and a 30 mV, 1 MHz square ripple on VDD for 5 us; it prints the code, the locked frequency and then the peak-to-peak period deviation as each is read, and exits 0 once that figure is printed (signoff itself ends unmet, because the bench's other rows are not run) |
 | `make reenable CORNER=tt` | the trimmed bench's search, a lock, EN low for 1 us and a second lock, with the lock time and the largest excursion from 16 MHz of each lock |
 | `make ota-mc` | 40 fixed-seed mismatch runs of the amplifier |
 | `make crossings` | one run of each block bench where the ranges cross, written to doc/crossings.md |
