@@ -36,7 +36,8 @@ vhold vholds 0 0.52
 rhold vholds vctrl 290meg
 
 * gear stalls on clock edges at one corner or another, wherever a change of the deck moves the point;
-* 0.1 fF from every node to ground, far below any node's own load, carried every corner through
+* 0.1 fF from every node to ground, far below any node's own load, and a 0.25 ns step limit carried
+* every corner of the final filter through, where 0.5 ns stalled at ff and ff_hot
 .options gmin=1e-11 abstol=1e-10 cshunt=1e-16
 
 .control
@@ -50,7 +51,7 @@ foreach percent 50 40 60
   let fraction = $percent / 100
   alterparam duty = $&fraction
   reset
-  tran 0.1n 11u 0 0.5n
+  tran 0.1n 11u 0 0.25n
 
   * an aborted transient leaves a short plot that the measures would still read
   let finish = time[length(time) - 1]
