@@ -145,5 +145,5 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RC6
      - moderate
      - function_typical was read without the settling check of the trimmed bench.
-     - The sim bench prints the drift of its last window against the one before (``settle_sim_pct``) and fails above 0.02%.
+     - The sim bench prints the drift of its last window against the one before (``settle_sim_pct``), and the own row ``sim_settling`` fails above 0.02%. The drift is a row rather than an exit code, so that the bias fault, whose loop locks near 19.2 MHz and still moves 0.02% at 10 us, is caught on function_typical instead of voiding it.
      - Row ``function_typical``, and tests/test_loop_benches.py with a settled and a drifting clock.

@@ -173,11 +173,13 @@ def test_sim_bench_prints_its_window_drift(bench_env, monkeypatch, capsys):
     assert float(figures["settle_sim_pct"]) < 1e-6
 
 
-def test_sim_bench_fails_a_window_still_moving(bench_env, monkeypatch, capsys):
-    # 0.05% a microsecond moves the last window about 0.045% from the one before it
+def test_sim_bench_reports_a_window_still_moving(bench_env, monkeypatch, capsys):
+    # 0.05% a microsecond moves the last window about 0.045% from the one before it; the row
+    # sim_settling fails on the printed drift, while the frequency stays a figure for the other rows
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     write_clock(bench_env / "clk_out.txt", lambda time: 16e6 * (1 + 5e-4 * time * 1e6), 10e-6)
-    assert post_sim.main() == 1
+    assert post_sim.main() == 0
     out = capsys.readouterr().out
+    assert "freq_mhz" in figures_of(out)
     assert "settling:" in out
     assert 0.03 < float(figures_of(out)["settle_sim_pct"]) < 0.06
