@@ -68,7 +68,8 @@ def main(argv):
           "crossover is (Kvco / f) V_R Gm / C_I. C_I is read from the filter bench as its zero time "
           "constant over R_z. The lags at the crossover are the amplifier's (one pole fitted to its lag "
           "at 1 Mrad/s), C_2 against R_z, and the half-rate detector taken as a delay of one clock "
-          "period.")
+          "period. Each is a simple model of a block bench's figure, so the margin is an estimate, "
+          "and the overshoot is the loop's own measure of it.")
     print()
     print("| Corner | Crossover (Mrad/s) | Amplifier lag (deg) | C_2 lag (deg) | Sampling lag (deg) "
           "| Phase margin (deg) | Overshoot, loop (%) |")

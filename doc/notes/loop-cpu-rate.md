@@ -106,3 +106,20 @@ The sim deck at tt (10 us, commit 4153f43 with the one-buffer top) was run with 
 | trapezoidal, reltol 1e-4, TMAX 1 ns, cshunt 0.1 fF | 225 s | 28,449 | 16.03571 MHz | -0.0203% |
 
 Every kept setting stays within 0.005% of the reference. The 0.1 fF that cshunt puts on every node moved the frequency by 0.02%, mostly through C_S, so it is used only in the detector and filter benches, whose figures are ratios. The loop runs start with FINE_GEAR, which ran every long deck through in the CI record, and fall back to HALF_GEAR, TRAP and COARSE_GEAR in that order. TRAP is the cheapest, but the trapezoidal attempts have stalled most often, at the ff searches in every CI run of the record and again in the scratch runs above.
+
+## The CI run of commit 86bbfb2
+
+The clean-clone CI run of commit 86bbfb2 took 298 CPU-minutes and 55.1 minutes on 8 cores (`/usr/bin/time` around `.ci/run`, 17,853 s user). No loop run stalled, so no attempt was repeated. Timed from each run folder's first to its last file:
+
+| Bench | Minutes | Note |
+|---|---|---|
+| trimmed | 216.8 | ff 47.6, ss_cold 45.7, tt 42.8, ff_hot 40.8, ss 40.0; 83.5 simulated us a corner with the search |
+| tempco | 50.8 | -40 C 27.3, 105 C 23.6 |
+| scdet | 10.7 | 1.9 to 2.4 a corner at its 0.25 ns step limit |
+| sim | 6.0 | |
+| vco | 3.2 | |
+| ota_dc | 2.0 | 40 samples and three corners |
+| filter | 1.6 | |
+| mirror_mc, ota_bias, rtrim_codes, rtrim_tc | 1.8 | |
+
+An earlier CI run of the same cells with HALF_GEAR as the first attempt stalled in the phased runs at ss (20.6 us), ss_cold (27.6 us) and tt (31.6 us) and was stopped. With FINE_GEAR first, the five phased runs of the same filter and the sim run went through in a run at commit 9f4d4f1 and again in the run above.
