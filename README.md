@@ -54,33 +54,32 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 28e0dd5 named in [doc/results.md](doc/results.md), which holds every row at every corner. That run ended in SIGNOFF OPEN, with every failing item on `signoff/pending`, and `signoff/pqc_ota.toml` in SIGNOFF PASS. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process.
+Every figure below is from the clean-clone CI run of commit 86bbfb2 named in [doc/results.md](doc/results.md), which holds every row at every corner. In that run `signoff/pqc_ota.toml` ended in SIGNOFF PASS, and `signoff/pipquietclock.toml` failed on one item alone: the bias fault's sim run was voided by the sim bench's own exit on its drift check instead of failing function_typical. The drift is now the own row sim_settling (commit 33dbcce). With the fault's patch applied to a copy of that commit, `signoff sim signoff/pipquietclock.toml sim --corner tt` gives function_typical 19.281 MHz, which misses the row as the fault entry expects; the signoff fault run itself was not repeated after the change. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process: 15 at tt, 4 at ss and ss_cold, 30 at ff and ff_hot.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
-| function_typical | 15.52 to 16.48 MHz | 16.014 MHz (tt, code 15) | met |
-| supply_current | 200 uA | 50.8 uA (tt) | met |
-| locked_frequency | 3% | 0.95% (ff_hot, code 30) | met at all five corners |
-| supply_shift | 0.3% | 0.070% (ff) | met at all five corners |
-| ripple | 2% | 0.75% (ss_cold) | met at all five corners |
-| lock_time | 15 us | 4.41 us (ff_hot) | met at all five corners |
-| function (duty) | 40 to 60% | 48.72 to 50.77% | met at all five corners |
-| stability (overshoot) | 20% | 19.4% (ff) | met at all five corners, with 0.6 points of margin at ff |
-| ota_offset_sigma | 2 mV | 1.12 mV (tt, 40 samples, extracted) | met, over the plan's 1.0 mV budget (see `signoff/pending`) |
+| function_typical | 15.52 to 16.48 MHz | 16.039 MHz (tt, code 15) | met, window drift 0.0103% |
+| supply_current | 200 uA | 56.0 uA (tt) | met |
+| locked_frequency | 3% | 0.76% (ff_hot, code 30) | met at all five corners |
+| supply_shift | 0.3% | 0.114% (ss_cold) | met at all five corners |
+| ripple | 2% | 1.67% (ff) | met at all five corners, over the plan's 1% budget (see `signoff/pending`) |
+| lock_time | 15 us | 4.58 us (ff_hot) | met at all five corners |
+| function (duty) | 40 to 60% | 49.63 to 51.14% | met at all five corners |
+| stability (overshoot) | 20% | 6.10% (ff) | met at all five corners, within the plan's 10% |
+| ota_offset_sigma | 2 mV | 0.956 mV (tt, 40 samples, extracted) | met |
 | ota_gm_flatness | 10% | 3.13% (ff_hot, extracted) | met |
-| temperature_stretch | 2% (stretch) | 0.20% (tt, -40 C) | met |
-| mirror_ratio_sigma (own) | 0.2% | 0.125% (ss_cold, 40 samples) | met |
-| bias_start (own) | 1.5 us | 0.87 us (ss, 1.08 V) | met at all five corners |
+| temperature_stretch | 2% (stretch) | 0.080% (tt, -40 C) | met |
+| mirror_ratio_sigma (own) | 0.2% | 0.137% (ss_cold, 40 samples) | met |
+| ota_gm_temperature (own) | 7.98 to 9.75 uS | 8.59 to 9.16 uS (tt, -40 to 105 C) | met |
+| filter_zero_ratio (own) | 0.9 to 1.1 | 0.977 to 1.020 | met at all five corners |
 | vco_range_high (own) | 30 MHz | 27.6 MHz (ss) | missed, three attempts recorded |
 | model_agreement, jitter_stretch, logic rows | | | not built yet |
 
-The codes found by the trim search are 15 at tt, 4 at ss and ss_cold, and 30 at ff and ff_hot.
-
-The error after trim with mismatch, a calculation from the mirror and offset samples added to each corner's loop error, is in [doc/mismatch-error.md](doc/mismatch-error.md), written by `tools/mismatch_error.py` from a CI run's spec folder.
+The crossover and phase margin of the loop at every corner are in [doc/loop-stability.md](doc/loop-stability.md), and the error after trim with mismatch, a calculation from the mirror and offset samples added to each corner's loop error, in [doc/mismatch-error.md](doc/mismatch-error.md). Both are written by tools in `tools/` from a CI run's spec folder.
 
 ![Lock from enable](doc/lock_tt.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit 28e0dd5 (`make sim CORNER=tt TEMP=27 VDD=1.2`, amplifier extracted). The ring starts at 19.4 MHz for its first two periods, before the loop acts, falls to 14.2 MHz at 1.8 us while the turnaround mirror's gate settles, and is within 1% of its final 16.014 MHz from 3.95 us.
+The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit 86bbfb2 (`make sim CORNER=tt TEMP=27 VDD=1.2`, amplifier extracted). The ring starts at about 16.9 MHz, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final 16.039 MHz from 4.26 us after enable.
 
 ## Amplifier layout
 
