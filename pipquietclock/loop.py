@@ -220,7 +220,7 @@ def read_supplies(rising, windows):
 def unsettled(drifts, search_drift):
     """True, with a message, when a window moved more than its limit from the span before it."""
     failed = False
-    if max(drifts) > SETTLE_PCT:
+    if max(drifts, default=0.0) > SETTLE_PCT:
         print(f"settling: a window moved {max(drifts):.4f}% from the window before it, "
               f"more than {SETTLE_PCT}%, so its figures are not settled")
         failed = True

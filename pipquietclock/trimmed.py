@@ -138,7 +138,7 @@ def main(argv=()):
 
     if phases == "ripple":
         run_ripple(folder, code, corner_vdd, corner_temp)
-        failed, drifts = 0, [0.0]
+        failed, drifts = 0, []
     elif phases == "reenable":
         failed, drifts = run_reenable(folder, code, corner_vdd, corner_temp)
     else:

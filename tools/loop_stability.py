@@ -5,9 +5,8 @@ usage: python3 tools/loop_stability.py SPEC_FOLDER "run description" > doc/loop-
 import math
 import sys
 
-from run_logs import InputError, figure
+from run_logs import CORNERS, InputError, figure
 
-CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 TARGET_HZ = 16e6
 
 # C_2 is one 36.5 um plate beside C_I's four 49.07 um plates, with its 20 fF of wire

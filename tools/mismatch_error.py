@@ -7,9 +7,8 @@ import math
 import os
 import sys
 
-from run_logs import InputError, figure
+from run_logs import CORNERS, InputError, figure
 
-CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 LIMIT_PCT = 3.0
 
 

@@ -3,6 +3,7 @@ import os
 import re
 
 CORNER_TEMPS = {"tt": 27, "ss": 105, "ss_cold": -40, "ff": -40, "ff_hot": 105}
+CORNERS = tuple(CORNER_TEMPS)
 
 
 class InputError(ValueError):
