@@ -105,8 +105,14 @@ layout: netlists $(LAYOUT)/pqc_ota.gds
 	$(PYTHON) layout/verdict.py extraction $(LAYOUT)/pqc_ota.pex.spice
 	@echo "CPU seconds:"; cat $(LAYOUT)/draw_cpu.log; paste - - < $(LAYOUT)/cpu.log
 
-model:
-	@echo "make model: the Python model is not built yet"; exit 1
+# block runs at the corner, fitted parameters kept in build/model for the model's command line
+model: check-args netlists gds
+	@rm -rf build/model-run/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model-run/$(CORNER)
+	@mkdir -p build/model
+	@test -s build/model-run/$(CORNER)/spec/model/$(CORNER)/parameters.json \
+	  || { echo "model: the bench wrote no parameters, see build/model-run/$(CORNER)"; exit 1; }
+	cp build/model-run/$(CORNER)/spec/model/$(CORNER)/parameters.json build/model/$(CORNER).json
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,9 @@ import argparse
 import os
 import sys
 
-from . import loop, measure
+from . import blocks, loop, measure
+from .model import Model, ModelError
+from .model_bench import fit
 from .trim import TARGET_HZ, step_toward_centre
 
 # phased transient, in seconds; each phase is the longest settling time of the profiles at five
@@ -121,7 +123,21 @@ def run_all(folder, code, corner_vdd, corner_temp):
         failed = 1
     else:
         print(f"lock_us = {lock * 1e6:.3f}")
+    model_agreement(folder, code, corner_vdd, corner_temp, by_supply)
     return failed, drifts
+
+
+def model_agreement(folder, code, corner_vdd, corner_temp, by_supply):
+    """The model fitted from block runs at this corner against the loop's own supply windows."""
+    blocks_folder = os.path.join(folder, "blocks")
+    os.makedirs(blocks_folder, exist_ok=True)
+    model = Model(fit(blocks_folder, corner_temp, corner_vdd, with_trim_point=False))
+    errors = []
+    for vdd, measured in sorted(by_supply.items()):
+        predicted, _ = model.frequency(code, vdd, corner_temp)
+        print(f"model_freq_mhz_{loop.supply_label(vdd)} = {predicted / 1e6:.5f}")
+        errors.append(abs(100 * (predicted / measured - 1)))
+    print(f"model_error_pct = {max(errors):.4f}")
 
 
 def main(argv=()):
@@ -151,6 +167,6 @@ def main(argv=()):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (loop.BenchError, measure.MeasurementError) as error:
+    except (loop.BenchError, measure.MeasurementError, blocks.BlockError, ModelError) as error:
         print(f"trimmed bench failed: {error}")
         sys.exit(1)

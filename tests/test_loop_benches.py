@@ -3,6 +3,7 @@ import re
 import pytest
 
 from pipquietclock import loop, post_sim, tempco, trim, trimmed
+from test_model import parameters as ideal_blocks
 
 
 def fake_simulator(frequency_at_code, stall_first=False, drift_per_us=0.0):
@@ -60,6 +61,8 @@ def bench_env(tmp_path, monkeypatch):
                        "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
                        "PDK_ROOT": str(tmp_path)}.items():
         monkeypatch.setenv(key, value)
+    # blocks that obey the ideal equations stand in for the model's block runs
+    monkeypatch.setattr(trimmed, "fit", lambda *args, **keywords: ideal_blocks())
     return tmp_path
 
 
