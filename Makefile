@@ -116,3 +116,34 @@ signoff: netlists gds
 
 clean:
 	rm -rf build
+
+# control logic for d_cosim, built by Verilator through ngspice's vlnggen
+# vlnggen names its library after the first argument ending in .v, so with .sv sources it
+# writes .so, which is renamed here
+COSIM := build/cosim
+
+.PHONY: cosim cosim-check logic
+
+cosim: $(COSIM)/pqc_ctrl.so
+
+$(COSIM)/pqc_ctrl.so: rtl/pqc_ctrl_cosim.sv rtl/pqc_ctrl.sv
+	@rm -rf $(COSIM)/vlnggen $@
+	@mkdir -p $(COSIM)/vlnggen
+	cd $(COSIM)/vlnggen && /usr/bin/time -o ../build_cpu.log -f "vlnggen %U s user %S s system" \
+		ngspice vlnggen -- --top-module pqc_ctrl_cosim $(CURDIR)/rtl/pqc_ctrl_cosim.sv $(CURDIR)/rtl/pqc_ctrl.sv \
+		> ../vlnggen.log 2>&1
+	@test -s $(COSIM)/vlnggen/.so || { echo "cosim: vlnggen built no library, see $(COSIM)/vlnggen.log"; exit 1; }
+	mv $(COSIM)/vlnggen/.so $@
+	@cat $(COSIM)/build_cpu.log
+
+cosim-check: cosim
+	/usr/bin/time -o $(COSIM)/check_cpu.log -f "cosim_check %U s user %S s system" \
+		ngspice -b tests/cases/cosim_check.sp > $(COSIM)/cosim_check.log 2>&1
+	@grep -E '^[a-z_]+ += ' $(COSIM)/cosim_check.log
+	@cat $(COSIM)/check_cpu.log
+	@grep -q '^stop_order = 1$$' $(COSIM)/cosim_check.log || { echo "cosim-check: see $(COSIM)/cosim_check.log"; exit 1; }
+
+# the logic's command bench outside signoff
+logic:
+	@rm -rf build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) -m pipquietclock.logic
