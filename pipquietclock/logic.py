@@ -4,19 +4,21 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 RTL = "rtl/pqc_ctrl.sv"
 
-# source, top module, figures that the run must print, the figure that must not be zero, the
-# figure whose detail lines it prints and the start of those lines
+# count must not be zero, and result is the figure whose detail lines the run prints
+Bench = namedtuple("Bench", "source top figures count result detail")
+
 BENCHES = {
-    "logic_bench": ("tests/logic/pqc_ctrl_tb.sv", "pqc_ctrl_tb",
-                    ("edges", "ready_rises", "stops_after_ready", "checks", "failures"),
-                    "checks", "failures", "fail at "),
-    "reset_test": ("tests/logic/pqc_ctrl_reset_tb.sv", "pqc_ctrl_reset_tb",
-                   ("reset_samples", "reset_edges", "unknown_outputs"),
-                   "reset_samples", "unknown_outputs", "unknown output at "),
+    "logic_bench": Bench("tests/logic/pqc_ctrl_tb.sv", "pqc_ctrl_tb",
+                         ("edges", "ready_rises", "stops_after_ready", "en_falls_gate_open", "checks", "failures"),
+                         "checks", "failures", "fail at "),
+    "reset_test": Bench("tests/logic/pqc_ctrl_reset_tb.sv", "pqc_ctrl_reset_tb",
+                        ("reset_samples", "reset_edges", "unknown_outputs"),
+                        "reset_samples", "unknown_outputs", "unknown output at "),
 }
 
 FIGURE = re.compile(r"^([a-z_]+) = (\d+)$")
@@ -69,26 +71,26 @@ def tool(name):
 
 
 def simulate(name, root, folder):
-    source, top, expected, count, result, detail_start = BENCHES[name]
-    for path in (RTL, source):
+    bench = BENCHES[name]
+    for path in (RTL, bench.source):
         if not (root / path).is_file():
             raise BenchError(f"{root / path} is missing")
     compiled = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
 
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(compiled), str(root / RTL), str(root / source)]
+    command = [tool("iverilog"), "-g2012", "-s", bench.top, "-o", str(compiled), str(root / RTL), str(root / bench.source)]
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log.write_text(" ".join(command) + "\n" + run.stdout + run.stderr)
     if run.returncode != 0 or not compiled.is_file():
-        raise BenchError(f"iverilog failed on {source}, see {log}")
+        raise BenchError(f"iverilog failed on {bench.source}, see {log}")
 
     run = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.out").write_text(run.stdout)
     if run.returncode != 0 or run.stderr.strip():
-        raise BenchError(f"vvp failed on {top} (exit {run.returncode}): {run.stderr.strip()[:400]}")
+        raise BenchError(f"vvp failed on {bench.top} (exit {run.returncode}): {run.stderr.strip()[:400]}")
 
-    figures, details = parse(run.stdout, expected, detail_start)
-    judge(figures, details, count, result)
+    figures, details = parse(run.stdout, bench.figures, bench.detail)
+    judge(figures, details, bench.count, bench.result)
     return figures, details
 
 

@@ -2,12 +2,13 @@ import pytest
 
 from pipquietclock import logic
 
-BENCH_FIGURES = logic.BENCHES["logic_bench"][2]
-RESET_FIGURES = logic.BENCHES["reset_test"][2]
+BENCH_FIGURES = logic.BENCHES["logic_bench"].figures
+RESET_FIGURES = logic.BENCHES["reset_test"].figures
 
 PASSING = """edges = 100117
 ready_rises = 161
 stops_after_ready = 103
+en_falls_gate_open = 70
 checks = 773895
 failures = 0
 """
@@ -17,6 +18,7 @@ fail at 27523.912 ns: ready is 1, the model has 0 after 255 enabled edges
 edges = 100080
 ready_rises = 161
 stops_after_ready = 103
+en_falls_gate_open = 70
 checks = 773256
 failures = 646
 """

@@ -48,8 +48,8 @@ module pqc_ctrl_tb;
     endtask
 
     // ring oscillator
-    // The ring is forced low at once when run_en falls, as the real enable stage does, and restarts from a
-    // new start frequency whenever run_en rises again, so every restart counts as a new run.
+    // the ring is forced low at once when run_en falls, as the real enable stage does, and starts again
+    // from a new start frequency whenever run_en rises
     real period;
     real duty;
     real high_time;
@@ -224,7 +224,7 @@ module pqc_ctrl_tb;
     always @(run_en) if (rst_n === 1'b0) check(run_en === 1'b0, "run_en rose with rst_n low");
 
     // stimulus
-    int  en_falls_open = 0;
+    int  en_falls_gate_open = 0;
     int  resets_with_en = 0;
 
     task automatic away_from_edges();
@@ -235,7 +235,7 @@ module pqc_ctrl_tb;
 
     task automatic set_en(input bit value);
         away_from_edges();
-        if (en === 1'b1 && value == 1'b0 && clk === 1'b1 && clk_gated === 1'b1) en_falls_open++;
+        if (en === 1'b1 && value == 1'b0 && clk === 1'b1 && clk_gated === 1'b1) en_falls_gate_open++;
         en = value;
     endtask
 
@@ -281,12 +281,13 @@ module pqc_ctrl_tb;
         // coverage
         check(ready_rises > 0, "ready never rose");
         check(stops_after_ready > 0, "the loop never stopped after the gate had opened");
-        check(en_falls_open > 0, "en never fell in a high phase of an open gate");
+        check(en_falls_gate_open > 0, "en never fell in a high phase of an open gate");
         check(resets_with_en > 0, "rst_n never fell with en high");
 
         $display("edges = %0d", rising_edges);
         $display("ready_rises = %0d", ready_rises);
         $display("stops_after_ready = %0d", stops_after_ready);
+        $display("en_falls_gate_open = %0d", en_falls_gate_open);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish(0);
