@@ -116,3 +116,8 @@ signoff: netlists gds
 
 clean:
 	rm -rf build
+
+# pqc_ctrl through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) -m pipquietclock.flow
