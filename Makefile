@@ -153,3 +153,8 @@ cosim-check: cosim
 logic:
 	@rm -rf build/logic
 	SIGNOFF_DIR=build/logic $(PYTHON) -m pipquietclock.logic
+
+# pqc_ctrl through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) -m pipquietclock.flow
