@@ -65,6 +65,11 @@ let devpct = dev * 100
 echo "gm_points = $&count"
 echo "gm_dev_pct = $&devpct"
 
+* gm against differential input, for the datasheet's curve
+let vid_mv = vid * 1000
+let gm_us = gm * 1e6
+wrdata gm_vid.txt gm_us vid_mv
+
 * output resistance at balance
 let vset = vbal
 let vsup = v(vdd)[0]

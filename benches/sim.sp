@@ -1,9 +1,11 @@
-pipquietclock locked loop from enable at code 15
+pipquietclock locked loop from a power-up with EN high at code 15
 .include $ROOT/spice/pqc_top.spice
 .include $ROOT/benches/loop_fixture.spice
+.model pqc_ctrl_logic d_cosim simulation="$ROOT/build/cosim/pqc_ctrl.so" delay=100p
 
 vsupply vdd_source 0 {vdd}
-ven en_drive 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ven en_drive 0 {vdd}
+vrst rst_n_drive 0 pwl(0 0 0.2u 0 0.201u {vdd})
 
 * code 15 (01111)
 vtrim0 trim0_drive 0 {vdd}
@@ -19,6 +21,8 @@ vtrim4 trim4_drive 0 0
 
 .control
 set num_threads=1
+* the XSPICE logic would otherwise cut the transient's truncation tolerance from 7 to 1
+set xtrtol=7
 save v(clk_out) i(vsupply)
 run
 meas tran supply_current avg i(vsupply) from=8u to=10u

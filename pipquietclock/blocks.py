@@ -219,6 +219,7 @@ def amplifier(folder, supplies):
 
 def vco(folder, vdd, temp):
     """Frequency of pqc_vco at the two control voltages, with its mean supply current and rail."""
+    condition = f"{supply_tag(vdd)}_{temp:g}"
     lines = prologue(f"pqc_vco at {vdd:g} V", temp) + [
         f"vsup vdd 0 {vdd:g}",
         f"ven en_src 0 pwl(0 0 20n 0 21n {vdd:g})",
@@ -232,13 +233,13 @@ def vco(folder, vdd, temp):
     steps = []
     for index, level in enumerate(VCO_POINTS):
         steps += [f"alter vctrl dc = {level:g}", f"tran 0.1n {VCO_STOP:g} 0 0.25n",
-                  f"wrdata vco_{index}.txt v(ck) v(x1.vr) i(vsup)"]
+                  f"wrdata vco_{condition}_{index}.txt v(ck) v(x1.vr) i(vsup)"]
         if index + 1 < len(VCO_POINTS):
             steps.append("reset")
-    simulate(folder, "block_vco", lines + control(steps))
+    simulate(folder, f"block_vco_{condition}", lines + control(steps))
     points = []
     for index, level in enumerate(VCO_POINTS):
-        columns = read_table(os.path.join(folder, f"vco_{index}.txt"))
+        columns = read_table(os.path.join(folder, f"vco_{condition}_{index}.txt"))
         times = columns["time"]
         rising = measure.crossings(times, columns["v(ck)"], vdd / 2)
         edges = [edge for edge in rising if edge >= VCO_FROM]
@@ -259,6 +260,7 @@ def detector(folder, vdd, temp):
     """
     period = 1 / CLOCK_HZ
     edge = 1e-9
+    condition = f"{supply_tag(vdd)}_{temp:g}"
     lines = prologue(f"pqc_scdet at {vdd:g} V", temp) + [
         f"vsup vdd 0 {vdd:g}",
         f"vck cks 0 pulse({vdd:g} 0 20n {edge:g} {edge:g} {period / 2 - edge:g} {period:g})",
@@ -285,13 +287,13 @@ def detector(folder, vdd, temp):
     for index, current in enumerate(DETECTOR_CURRENTS):
         steps += [f"alter isc dc = {current:g}",
                   f"tran 0.1n {DETECTOR_STOP:g} 0 {DETECTOR_STEP:g}",
-                  f"wrdata det_{index}.txt v(vc) v(ph1)"]
+                  f"wrdata det_{condition}_{index}.txt v(vc) v(ph1)"]
         if index + 1 < len(DETECTOR_CURRENTS):
             steps.append("reset")
-    simulate(folder, "block_detector", lines + control(steps))
+    simulate(folder, f"block_detector_{condition}", lines + control(steps))
     settled = []
     for index, current in enumerate(DETECTOR_CURRENTS):
-        columns = read_table(os.path.join(folder, f"det_{index}.txt"))
+        columns = read_table(os.path.join(folder, f"det_{condition}_{index}.txt"))
         times = columns["time"]
         if times[-1] < DETECTOR_STOP * 0.999:
             raise BlockError(f"detector at {current:g} A stopped at {times[-1]:g} s")

@@ -13,7 +13,10 @@ SEARCH_VDD = 1.2
 SEARCH_TEMP = 27
 SUPPLY_ENDS = (1.08, 1.2, 1.32)
 
-# times in seconds
+# control logic built by make cosim
+LOGIC_LIBRARY = os.path.join("build", "cosim", "pqc_ctrl.so")
+
+# times in seconds; ENABLE is the release of RST_N
 ENABLE = 0.2e-6
 EDGE = 1.0e-9
 RAMP = 0.5e-6
@@ -74,9 +77,9 @@ def trim_sources(code_points, vdd):
     return lines
 
 
-def enable_points(times=(ENABLE,)):
-    """EN toggling at each of times, starting low, with 1 ns edges, as shares of the drive level."""
-    points, level = [(0, 0)], 0
+def enable_points(times=()):
+    """EN toggling at each of times, high from power-up, with 1 ns edges, as shares of the drive level."""
+    points, level = [(0, 1)], 1
     for time in times:
         points += [(time, level), (time + EDGE, 1 - level)]
         level = 1 - level
@@ -84,8 +87,12 @@ def enable_points(times=(ENABLE,)):
 
 
 def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=ATTEMPTS[0], probes=(),
-         enable=(ENABLE,)):
-    """probes are (file, vector) pairs written beside the clock, enable the times at which EN toggles."""
+         enable=()):
+    """probes are (file, vector) pairs written beside the clock, enable the times at which EN toggles.
+
+    Every run is a power-up with EN high: RST_N is released at ENABLE, and the control logic starts
+    the loop.
+    """
     root = os.getcwd()
     lines = [
         title,
@@ -94,13 +101,17 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.path.join(root, 'spice', 'pqc_top.spice')}",
         f".include {os.path.join(root, 'benches', 'loop_fixture.spice')}",
+        f'.model pqc_ctrl_logic d_cosim simulation="{os.path.join(root, LOGIC_LIBRARY)}" delay=100p',
         f".options {attempt[1]} rshunt=1e12 klu",
         f"vsupply vdd_source 0 {pwl(supply)}",
         f"ven en_drive 0 {pwl([(time, share * drive_vdd) for time, share in enable_points(enable)])}",
+        f"vrst rst_n_drive 0 {pwl([(0, 0), (ENABLE, 0), (ENABLE + EDGE, drive_vdd)])}",
         *trim_sources(code_points, drive_vdd),
         f".tran {attempt[0]:.3g} {stop:.6g} 0 {attempt[0]:.3g}",
         ".control",
         "set num_threads=1",
+        "* the XSPICE logic would otherwise cut the truncation tolerance from 7 to 1",
+        "set xtrtol=7",
         " ".join(["save v(clk_out)", *(vector for _, vector in probes)]),
         "run",
         f"wrdata {waveform} v(clk_out)",

@@ -23,6 +23,10 @@ STEP_SETTLE = 13.0e-6
 QUICK_LOCK_END = 6.0e-6
 REENABLE_OFF = 1.0e-6
 
+# EN falls after the last window; the logic stops the ring within a few periods
+STOP_HOLD = 0.6e-6
+LOGIC_LEVEL = 0.6
+
 
 def timeline(corner_vdd, lock_end=LOCK_END):
     """Supply points, the window of each supply end, the window before the trim step and its time.
@@ -62,7 +66,7 @@ def run_reenable(folder, code, corner_vdd, corner_temp):
     name = "reenable"
     loop.run(folder, name, lambda attempt: loop.deck(
         f"pipquietclock re-enable at code {code}", corner_temp, [(0, corner_vdd)],
-        [(0, code)], corner_vdd, stop, name + ".txt", attempt, enable=(loop.ENABLE, off, on)))
+        [(0, code)], corner_vdd, stop, name + ".txt", attempt, enable=(off, on)))
     _, _, rising = loop.rising_edges(folder, name + ".txt", corner_vdd)
     print(f"bench_temp_c = {corner_temp}")
     drifts = []
@@ -88,11 +92,13 @@ def run_all(folder, code, corner_vdd, corner_temp):
     stop = step_time + STEP_SETTLE
     name = "phased"
     tap = name + "_tap.txt"
+    ready, gated = name + "_ready.txt", name + "_gated.txt"
     loop.run(folder, name, lambda attempt: loop.deck(
         f"pipquietclock trimmed loop at code {code}", corner_temp, points,
-        [(0, code), (step_time, stepped)], corner_vdd, stop, name + ".txt", attempt,
-        [(tap, "v(xdut.tap)")]))
+        [(0, code), (step_time, stepped)], corner_vdd, stop + STOP_HOLD, name + ".txt", attempt,
+        [(tap, "v(xdut.tap)"), (ready, "v(ready)"), (gated, "v(clk_gated)")], enable=(stop,)))
     times, values, rising = loop.rising_edges(folder, name + ".txt", corner_vdd)
+    rising = [edge for edge in rising if edge <= stop]
     track = measure.frequency_track(rising)
 
     print(f"bench_temp_c = {corner_temp}")
@@ -123,8 +129,38 @@ def run_all(folder, code, corner_vdd, corner_temp):
         failed = 1
     else:
         print(f"lock_us = {lock * 1e6:.3f}")
+    failed |= logic_figures(folder, ready, gated, times, values, lock, stop, corner_vdd)
     model_agreement(folder, code, corner_vdd, corner_temp, by_supply)
     return failed, drifts
+
+
+def logic_figures(folder, ready_file, gated_file, times, values, lock, en_fall, corner_vdd):
+    """READY against lock, the gated clock's shortest pulse, and the stop after EN falls."""
+    ready_times, ready_values = measure.read_wrdata(os.path.join(folder, ready_file))
+    gated_times, gated_values = measure.read_wrdata(os.path.join(folder, gated_file))
+    ready_rise = measure.crossings(ready_times, ready_values, LOGIC_LEVEL)
+    ready_fall = measure.crossings(ready_times, ready_values, LOGIC_LEVEL, rising=False)
+    gated_rise = measure.crossings(gated_times, gated_values, LOGIC_LEVEL)
+    gated_fall = measure.crossings(gated_times, gated_values, LOGIC_LEVEL, rising=False)
+    clock_fall = measure.crossings(times, values, corner_vdd / 2, rising=False)
+    if len(ready_rise) != 1 or len(ready_fall) != 1 or not gated_rise or not gated_fall:
+        print(f"logic: READY rose {len(ready_rise)} and fell {len(ready_fall)} times, the gated clock "
+              f"rose {len(gated_rise)} times; one READY pulse and a running gated clock are expected")
+        return 1
+    ready_us = (ready_rise[0] - loop.ENABLE) * 1e6
+    print(f"ready_us = {ready_us:.3f}")
+    if lock is not None:
+        print(f"ready_after_lock_us = {ready_us - lock * 1e6:.3f}")
+    pulses = sorted(gated_rise + gated_fall)
+    print(f"gated_min_pulse_ns = {min(b - a for a, b in zip(pulses, pulses[1:])) * 1e9:.3f}")
+    gate_close = gated_fall[-1]
+    print(f"en_to_ready_fall_ns = {(ready_fall[0] - en_fall) * 1e9:.2f}")
+    print(f"ready_fall_to_gate_close_ns = {(gate_close - ready_fall[0]) * 1e9:.2f}")
+    print(f"gate_to_stop_ns = {(clock_fall[-1] - gate_close) * 1e9:.2f}")
+    if clock_fall[-1] > times[-1] - 0.1e-6:
+        print("logic: the ring was still running at the end of the run after EN fell")
+        return 1
+    return 0
 
 
 def model_agreement(folder, code, corner_vdd, corner_temp, by_supply):

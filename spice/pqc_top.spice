@@ -1,11 +1,19 @@
 * pipquietclock loop above the leaf cells
+* the including deck names the control logic's library in .model pqc_ctrl_logic d_cosim
 
-.subckt pqc_top VDD VSS IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT
+.subckt pqc_top VDD VSS IBIAS EN RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT READY CLK_GATED
+
+* control logic on the clock it gates, cosimulated; the bridges default to a 1 ns delay, so each is given
+.model pqc_to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
+.model pqc_to_analog dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
+aadc [CLK_OUT RST_N EN] [clk_d rst_n_d en_d] pqc_to_logic
+alogic [clk_d rst_n_d en_d] [run_d ready_d gated_d] pqc_ctrl_logic
+adac [run_d ready_d gated_d] [run_req READY CLK_GATED] pqc_to_analog
 
 * run-enable, restored to the full rail once for every cell
-* the long pmos keeps the first stage quiet while EN sits below VDD during supply steps
-xmenp run_enb EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmenn run_enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the long pmos keeps the first stage quiet while the logic's level sits below VDD during supply steps
+xmenp run_enb run_req VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmenn run_enb run_req VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmerp run_en run_enb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmern run_en run_enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

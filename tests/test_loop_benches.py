@@ -39,15 +39,40 @@ def fake_simulator(frequency_at_code, stall_first=False, drift_per_us=0.0):
         for probe in re.findall(r"^wrdata (\S+) v\(xdut\.", text, re.M):
             with open(f"{folder}/{probe}", "w") as handle:
                 handle.write(f"0 0.35\n{stop / 2:.12e} 0.35\n{stop:.12e} 0.35\n")
+
+        # the logic: EN's last fall stops the ring after READY falls and the gate closes
+        en = re.search(r"^ven \S+ 0 pwl\(([^)]*)\)", text, re.M).group(1).split()
+        en_levels = [(float(t), float(v)) for t, v in zip(en[::2], en[1::2])]
+        en_fall = en_levels[-1][0] if en_levels[-1][1] == 0 else None
+        ring_stop = stop if en_fall is None else en_fall + 0.25e-6
+        ready_rise, gate_close = loop.ENABLE + 16.2e-6, (stop if en_fall is None else en_fall + 0.2e-6)
+        clock = []
+        time, high = 0.0, False
+        while time < stop:
+            period = 1.0 / (frequency_at_code(code_at(time)) * (1 + drift_per_us * time * 1e6))
+            running = time < ring_stop or high
+            clock += [(time, 1.2 if high else 0.0)]
+            time += 0.02 * period
+            clock += [(time, 0.0 if high or not running else 1.2)]
+            high = not high and running
+            time += 0.48 * period
+        # whole clock pulses that start while the gate is open
+        gated, inside = [], False
+        for (time, level), (_, previous) in zip(clock, [(0, 0.0)] + clock):
+            if level > previous:
+                inside = ready_rise < time < gate_close
+            gated.append((time, level if inside else 0.0))
+        ready = [(0, 0), (ready_rise, 0), (ready_rise + 1e-10, 1.2)]
+        if en_fall is not None:
+            ready += [(en_fall + 0.15e-6, 1.2), (en_fall + 0.15e-6 + 1e-10, 0)]
+        ready.append((stop, ready[-1][1]))
+        for vector, points in (("v(ready)", ready), ("v(clk_gated)", gated)):
+            match = re.search(rf"^wrdata (\S+) {re.escape(vector)}$", text, re.M)
+            if match:
+                with open(f"{folder}/{match.group(1)}", "w") as handle:
+                    handle.writelines(f"{t:.12e} {v}\n" for t, v in points)
         with open(f"{folder}/{waveform}", "w") as handle:
-            time, high = 0.0, False
-            while time < stop:
-                period = 1.0 / (frequency_at_code(code_at(time)) * (1 + drift_per_us * time * 1e6))
-                handle.write(f"{time:.12e} {1.2 if high else 0.0}\n")
-                time += 0.02 * period
-                handle.write(f"{time:.12e} {0.0 if high else 1.2}\n")
-                high = not high
-                time += 0.48 * period
+            handle.writelines(f"{t:.12e} {v}\n" for t, v in clock)
         with open(f"{folder}/{name}.log", "w") as handle:
             handle.write("ok\n")
         return 0, False, [], f"{folder}/{name}.log"
@@ -87,6 +112,11 @@ def test_search_and_phases_of_a_slow_corner(bench_env, monkeypatch, capsys):
     assert float(figures["vr_v"]) == pytest.approx(0.35)
     # four codes toward the centre
     assert int(figures["step_code"]) == int(figures["code"]) + 4
+    # READY after lock, whole pulses on the gated clock, the ring stopped after the gate closed
+    assert float(figures["ready_after_lock_us"]) > 15
+    assert float(figures["gated_min_pulse_ns"]) > 20
+    assert float(figures["gate_to_stop_ns"]) > 0
+    assert "model_error_pct" in figures
     assert calls == ["search_code15", "phased"]
 
 
@@ -110,11 +140,11 @@ def test_reenable_phases_lock_twice_with_en_toggled(bench_env, monkeypatch, caps
     figures = figures_of(capsys.readouterr().out)
     assert {"lock_first_us", "lock_again_us", "start_excursion_first_pct", "start_excursion_again_pct"} <= set(figures)
     assert calls == ["search_code15", "reenable"]
-    # EN rises at enable, falls at the end of the first lock and rises 1 us later
+    # EN is high from power-up, falls at the end of the first lock and rises 1 us later
     en = re.search(r"^ven en_drive 0 pwl\(([^)]*)\)", decks[-1], re.M).group(1).split()
     levels = [(float(t), float(v)) for t, v in zip(en[::2], en[1::2])]
     edges = [t for (t, v), (_, w) in zip(levels, levels[1:]) if v != w]
-    assert edges == pytest.approx([loop.ENABLE, trimmed.LOCK_END, trimmed.LOCK_END + 1e-6])
+    assert edges == pytest.approx([trimmed.LOCK_END, trimmed.LOCK_END + 1e-6])
 
 
 def test_a_stalled_run_is_repeated_at_the_next_attempt(bench_env, monkeypatch, capsys):
