@@ -15,6 +15,8 @@ def write_run(folder, skip_log=None):
     rows.append('ota_offset_sigma,"tt, sigma of 40 samples",0.7,mV,configured')
     rows.append('mirror_ratio_sigma,"tt, sigma of 40 samples",0.2,%,schematic')
     rows.append('mirror_ratio_sigma,"ss_cold, sigma of 40 samples",0.3,%,schematic')
+    rows.append('rc_sigma,"tt, sigma of 40 samples",0.05,%,schematic')
+    rows.append('rc_sigma,"ss_cold, sigma of 40 samples",0.06,%,schematic')
     (folder / "values.csv").write_text("\n".join(rows) + "\n")
     for corner in mismatch_error.CORNERS:
         if corner == skip_log:
@@ -30,12 +32,12 @@ def test_three_sigma_adds_in_quadrature():
     assert mismatch_error.combined_3sigma_pct(0.4, 1.05, 0.35) == pytest.approx(3 * math.hypot(0.4, 0.3))
 
 
-def test_table_takes_the_larger_mirror_sigma(tmp_path):
+def test_table_takes_the_larger_mirror_and_rc_sigma(tmp_path):
     write_run(tmp_path)
-    mirror, offset, lines = mismatch_error.table(str(tmp_path))
-    assert mirror == 0.3 and offset == 0.7
+    mirror, offset, rc, lines = mismatch_error.table(str(tmp_path))
+    assert mirror == 0.3 and offset == 0.7 and rc == 0.06
     ff_hot = dict((line[0], line) for line in lines)["ff_hot"]
-    assert ff_hot[-1] == pytest.approx(0.9 + 3 * math.hypot(0.3, 0.2))
+    assert ff_hot[-1] == pytest.approx(0.9 + 3 * math.sqrt(0.3 ** 2 + 0.2 ** 2 + 0.06 ** 2))
 
 
 def test_a_missing_log_stops_the_table(tmp_path):

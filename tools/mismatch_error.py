@@ -3,11 +3,13 @@
 usage: python3 tools/mismatch_error.py SPEC_FOLDER "run description" > doc/mismatch-error.md
 """
 import csv
-import math
 import os
 import sys
 
 from run_logs import CORNERS, InputError, figure
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from pipquietclock.model import error_with_mismatch_pct  # noqa: E402
 
 LIMIT_PCT = 3.0
 
@@ -41,15 +43,16 @@ def offset_share_pct(offset_sigma_mv, vr_v):
     return 100.0 * offset_sigma_mv * 1e-3 / vr_v
 
 
-def combined_3sigma_pct(mirror_sigma_pct, offset_sigma_mv, vr_v):
-    """Three sigma of the two independent mismatch terms, in percent of f."""
-    return 3.0 * math.hypot(mirror_sigma_pct, offset_share_pct(offset_sigma_mv, vr_v))
+def combined_3sigma_pct(mirror_sigma_pct, offset_sigma_mv, vr_v, rc_sigma_pct=0.0):
+    """Three sigma of the independent mismatch terms, in percent of f, as the model adds them."""
+    return error_with_mismatch_pct(0.0, mirror_sigma_pct, offset_sigma_mv, vr_v, rc_sigma_pct)
 
 
 def table(spec):
     rows = read_rows(spec)
     mirror = max(sigma(rows, "mirror_ratio_sigma", corner) for corner in ("tt", "ss_cold"))
     offset = sigma(rows, "ota_offset_sigma", "tt")
+    rc = max(sigma(rows, "rc_sigma", corner) for corner in ("tt", "ss_cold"))
     lines = []
     for corner in CORNERS:
         try:
@@ -57,9 +60,10 @@ def table(spec):
         except KeyError as missing:
             raise InputError(f"no locked_frequency at {corner}") from missing
         vr = reference_voltage(spec, corner)
-        spread = combined_3sigma_pct(mirror, offset, vr)
-        lines.append((corner, error, vr, offset_share_pct(offset, vr), spread, error + spread))
-    return mirror, offset, lines
+        spread = combined_3sigma_pct(mirror, offset, vr, rc)
+        lines.append((corner, error, vr, offset_share_pct(offset, vr), spread,
+                      error_with_mismatch_pct(error, mirror, offset, vr, rc)))
+    return mirror, offset, rc, lines
 
 
 def main(argv):
@@ -68,7 +72,7 @@ def main(argv):
         return 2
     spec, run = argv[1], argv[2]
     try:
-        mirror, offset, lines = table(spec)
+        mirror, offset, rc, lines = table(spec)
     except InputError as error:
         print(f"mismatch_error: {error}", file=sys.stderr)
         return 1
@@ -80,14 +84,16 @@ def main(argv):
     print("The trim is one code per process corner, so the local mismatch of the mirror ratio "
           "I_SC/I_R and the amplifier's input offset stay on every part. The mirror ratio moves f one "
           "for one, and an offset V_os moves it by V_os / V_R, where V_R is the tap voltage at the "
-          "trimmed code. The two are independent, so their sigmas add in quadrature, and three of "
-          "them are added to the corner's worst error of the transistor loop.")
+          "trimmed code. The product of the tap resistance and C_S moves it one for one as well. The "
+          "three are independent, so their sigmas add in quadrature, and three of them are added to "
+          "the corner's worst error of the transistor loop (error_with_mismatch_pct in "
+          "pipquietclock/model.py).")
     print()
     print(f"The mirror sigma is the larger of the mirror_mc bench's two sample sets (tt and ss_cold, "
           f"40 samples each): {mirror:.3f}%. The offset sigma comes from the 40 samples of the ota_dc "
           f"bench at tt ({offset:.3f} mV, extracted amplifier), the only corner at which the offset is "
-          "sampled, and is applied at every corner. C_S against R has no block samples yet and is "
-          "left out.")
+          f"sampled, and is applied at every corner. The sigma of R_tap C_S is the larger of the rc_mc "
+          f"bench's two sample sets (tt and ss_cold, 40 samples each): {rc:.3f}%.")
     print()
     print("| Corner | Worst error, loop (%) | V_R (V) | Offset sigma (% of f) | 3 sigma of mismatch (%) "
           f"| Error with mismatch (%) | Limit (%) |")
