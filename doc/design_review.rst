@@ -40,8 +40,8 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR6
      - serious
      - Power-up with EN already high. Without a reset of its own, the control logic starts unknown and can pass an unlocked clock.
-     - RST_N clears pqc_ctrl asynchronously and its release is synchronized. pqc_ctrl runs inside the loop benches through d_cosim.
-     - Row ``logic_reset``. Not built yet (listed as pending).
+     - RST_N clears pqc_ctrl asynchronously and its release is synchronized. pqc_ctrl runs inside the loop benches through d_cosim, and every loop run starts as a power-up with EN high and RST_N released 0.2 us in.
+     - Row ``logic_reset`` (the Icarus reset test, with a power-up with EN high), rows ``ready_after_lock`` at every corner and ``function_typical``, whose sim bench starts the same way.
    * - DR7
      - serious
      - A part trimmed once, at 3 sigma of amplifier offset. 1.4 mV sigma is 1.3% of V_R at 3 sigma, which no corner row sees.
@@ -66,7 +66,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - serious
      - EN falls while CLK_OUT is high. The enable-gated ring stage pulls the clock low at once, so the gated clock carries a runt pulse. If pqc_ctrl synchronizes the fall of EN, the edges it needs never come and READY stays high.
      - pqc_ctrl must drive the analog enable. When EN falls it clears READY, closes the gate in a low phase, and only then stops the oscillator. Its bench stops the clock through that enable.
-     - Not built yet (listed as pending under ``review_en_fall_runt``).
+     - Row ``logic_bench``, whose testbench stops its clock with run_en, and in the trimmed bench, which ends with EN falling, rows ``gated_clock_pulse`` and ``gate_before_stop`` at every corner.
    * - R2-2
      - serious
      - Duty cycle of the ring clock. The integrator balances the average of the detector's sawtooth, but C_S removes a charge set by V_C at the end of its phase, so the two agree only near 50% duty. One point of duty moves the frequency by about 0.1%, and the restorer's trip point moves duty with supply.
@@ -106,7 +106,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
      - moderate
      - Planted bias fault and the model. The model reads the faulty mirror ratio from the bias block's run, so it agrees with the faulty loop and a fault on model_agreement is never caught.
      - The model bench prints its own frequency at code 15 from block runs alone, held by a row at tt, and the bias fault gets a second entry on that row.
-     - Not built yet, it comes with the model (listed as pending under ``review_model_code15``).
+     - Row ``model_code15`` and the fault entry ``bias_six_units_model``.
    * - RL8
      - moderate
      - Schematics. The leaf cells are device lists typed out by a generator into grids of labelled symbols, from which no signal flow can be read.
@@ -130,8 +130,8 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - RC3
      - serious
      - Enable wired into every cell. EN drove five cells directly, each with its own buffer, so a fall of EN stopped the ring within a period and no logic clocked by CLK_OUT could sequence it. The node between R_z and C_I was not tied while disabled, so a quick re-enable started from another state.
-     - pqc_top has one run-enable buffer (two inverters) whose two outputs drive every cell, the drawn amplifier included. Every storage node of the filter is tied to vpre while disabled, C_I's as well, and C_z rests on out through the held phase. The control logic that lowers run-enable after closing the gate comes with the next part of the work.
-     - ``make reenable`` at tt and ss_cold (doc/notes/loop-reenable.md). The logic's bench, the reset test and the loop benches with the logic are listed in ``signoff/pending``.
+     - pqc_top has one run-enable buffer (two inverters) whose two outputs drive every cell, the drawn amplifier included. Every storage node of the filter is tied to vpre while disabled, C_I's as well, and C_z rests on out through the held phase. pqc_ctrl drives the buffer and lowers run-enable only after the gate has closed.
+     - ``make reenable`` at tt and ss_cold (doc/notes/loop-reenable.md), rows ``logic_bench``, ``logic_reset``, ``gated_clock_pulse`` and ``gate_before_stop``.
    * - RC4
      - serious
      - Cost and stalls. The loop cost 28 to 40 s of CPU a simulated microsecond, 13 attempts stalled in one CI run and took 29% of the loop runs' time, and the long runs stepped at 0.25 ns because no maximum step was given.

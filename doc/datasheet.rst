@@ -1,0 +1,180 @@
+pipquietclock datasheet
+=======================
+
+pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C while the supply carries the CPU's switching noise. The frequency is locked to the product of a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps. A small control block in the oscillator's own clock domain sequences enable and reset, and gives a READY flag and a glitch-free gated clock.
+
+Block diagram
+-------------
+
+::
+
+    IBIAS -> pqc_bias --I_R--> pqc_rtrim --tap (V_R)------------> inn -+
+               |  vpre              ^ TRIM0..TRIM4                      pqc_ota --VCTRL--> pqc_vco --ck--> pqc_buf --> CLK_OUT
+               |                                                 inp -+    pqc_filter          |                       |
+               +----I_SC--> pqc_scdet --vc (V_C)-----------------------+                        |                       |
+                               ^ ck / 2, non-overlapped phases <--------------------------------+                       |
+                                                                                                                        |
+    EN, RST_N --> pqc_ctrl (clocked by CLK_OUT) --> run-enable buffer --> every cell's enable                           |
+                     |  READY, CLK_GATED  <-----------------------------------------------------------------------------+
+
+At balance the detector's capacitor C_S removes the charge C_S V_C once every two clock periods, so that
+
+::
+
+    f = 2 (I_SC / I_R) / (R_tap C_S)
+
+The bias current cancels, and the supply cancels to first order because both mirror outputs see the same change. With I_R = I_SC = 2.8 uA, R_tap = 125 kOhm at code 15 and C_S = 1 pF, f is 16 MHz.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IBIAS
+     - input
+     - 1 uA bias current into the pin
+   * - EN
+     - input
+     - high runs the oscillator; a fall stops it after READY has fallen and the gate has closed
+   * - RST_N
+     - input
+     - power-on reset, active low; clears the control logic and holds the oscillator stopped whatever EN does
+   * - TRIM0 to TRIM4
+     - input
+     - static trim code, TRIM4 the MSB, code 15 the centre, steps of 1.645% of R_nom
+   * - CLK_OUT
+     - output
+     - 16 MHz clock for a 100 fF load, low while stopped
+   * - READY
+     - output
+     - high from 256 clock cycles after enable until EN falls
+   * - CLK_GATED
+     - output
+     - CLK_OUT while READY is high, low otherwise, with no pulse shorter than the clock's own
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V, with up to 30 mV peak-to-peak square ripple at 1 MHz with 1 ns edges from a 1 ohm source
+   * - Junction temperature
+     - -40 to 105 C
+   * - IBIAS
+     - 1 uA
+   * - Load on CLK_OUT
+     - 100 fF
+   * - Trim
+     - one code per process corner, chosen at 1.2 V and 27 C and held over supply and temperature
+
+Operation
+---------
+
+RST_N holds the oscillator stopped from power-up. While it is stopped every mirror is off, VCTRL and the filter's storage node are held at the start point (vpre), the detector node is tied to the tap, CLK_OUT is low and the supply current is leakage. When RST_N is released with EN high, or EN rises with RST_N high, run-enable rises at once, because no clock runs yet that could synchronize it. The ring starts from the replica point within 30% of 16 MHz, and the loop locks within the lock row's limit.
+
+The control logic runs on CLK_OUT. It releases its reset and samples EN through two-flop synchronizers, and asserts READY on the 256th clock edge with EN sampled high, about 16 us after enable and well after lock. CLK_GATED is CLK_OUT through a gate that changes only while CLK_OUT is low, and it opens with READY.
+
+When EN falls, the logic sees it two edges later and clears READY on the next edge. The gate closes in the low phase that follows, and run-enable falls one edge after that. The ring then stops with CLK_OUT low. A re-enable starts from the same held state as the first.
+
+The frequency moves by one code step, 1.645% of R_nom, for a step of the trim code. The code is chosen once for the process at 1.2 V and 27 C: a run at code 15 gives it, because the steps are linear in R.
+
+Electrical characteristics
+--------------------------
+
+Each row is judged at five corners of process, supply and temperature. The slow and fast passives go with the slow and fast transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss
+     - slow, resistors and capacitors at their slow corner
+     - 1.08 V
+     - 105 C
+   * - ss_cold
+     - slow, as ss
+     - 1.08 V
+     - -40 C
+   * - ff
+     - fast, resistors and capacitors at their fast corner
+     - 1.32 V
+     - -40 C
+   * - ff_hot
+     - fast, as ff
+     - 1.08 V
+     - 105 C
+
+Loop rows are transient runs of the whole circuit in ngspice, with every cell as transistors from its schematic netlist with estimated wire loads and junction areas, the amplifier as extracted from its layout, and the control logic cosimulated. Rows that run at other supplies or temperatures give them beside the figure. Mismatch rows give the sigma of 40 fixed-seed samples. Stretch rows gate nothing. The From column says whether a figure comes from the Python model, the loop, a schematic or the extracted amplifier.
+
+.. include:: datasheet_characteristics.rst
+
+Model against the transistors
+-----------------------------
+
+The Python model (doc/model.md) predicts the locked frequency from short runs of the blocks at the same corner: the string's tap resistance at every code, supply and temperature, the mirror's two outputs against their node voltages, the detector's effective C_S and injection, the amplifier's input at zero output current over its output range, and the ring's control voltage. The trimmed bench fits it from its own block runs and compares it with its own loop at the trimmed code and three supplies.
+
+.. include:: datasheet_model.rst
+
+Curves
+------
+
+The curves are drawn by tools/datasheet_plots.py from the same run.
+
+.. image:: datasheet/freq_temperature.png
+
+.. image:: datasheet/freq_supply.png
+
+.. image:: datasheet/freq_code.png
+
+.. image:: datasheet/lock_ready.png
+
+.. image:: datasheet/ripple.png
+
+.. image:: datasheet/ota_gm.png
+
+Layout
+------
+
+Only the error amplifier pqc_ota is drawn. Its layout is 187.4 um by 110.0 um (20,617 um2, reported only), clean in KLayout's and Magic's DRC and in the project's own latch-up and wide-metal check, and matched by Netgen LVS. The control logic is placed and routed by the stock OpenROAD flow in a 57.6 um by 56.7 um core (3,266 um2 with 76 cells), which is not joined to the analog cells.
+
+.. image:: layout/pqc_ota.png
+
+Schematics
+----------
+
+.. image:: schematics/pqc_bias.png
+
+.. image:: schematics/pqc_rtrim.png
+
+.. image:: schematics/pqc_scdet.png
+
+.. image:: schematics/pqc_ota.png
+
+.. image:: schematics/pqc_filter.png
+
+.. image:: schematics/pqc_vco.png
+
+.. image:: schematics/pqc_buf.png
+
+Limitations
+-----------
+
+The rows that the run above leaves unmet, and the parts not yet built, are listed in signoff/pending with their best figures and reasons.

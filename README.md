@@ -28,7 +28,21 @@ The bias current cancels, and the supply cancels to first order because both mir
 | pqc_vco | voltage-to-current device, cascoded source into the ring's own rail, five stages, level restorer of an NMOS pair on two ring nodes with a mirror load and a NAND with EN |
 | pqc_buf | tapered inverters for the 100 fF load |
 
-The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE. It holds the one run-enable buffer, two inverters from EN whose outputs (run_en and its complement) drive the enable of every cell, so that control logic can later sit between EN and that buffer.
+The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the reason for each size beside its device, and their pictures are in `doc/schematics/`. `make netlists` netlists them with xschem into `build/xschem/`. The loop above them, `spice/pqc_top.spice`, is hand-written SPICE. It holds the control logic pqc_ctrl and the one run-enable buffer, two inverters from the logic's run-enable whose outputs (run_en and its complement) drive the enable of every cell.
+
+## Control logic
+
+`rtl/pqc_ctrl.sv` is synthesisable SystemVerilog in the oscillator's own clock domain (CLK_OUT). RST_N clears it asynchronously, and its release and EN pass through two-flop synchronizers. READY rises on the 256th clock edge with EN sampled high, and CLK_GATED is CLK_OUT through a gate that changes only while CLK_OUT is low. Run-enable is RST_N and (EN or keep): EN starts the stopped ring at once, since no clock runs to synchronize it, and keep holds the loop running after EN falls until READY has fallen and the gate has closed.
+
+| Signal | Register or gate | Behaviour |
+|---|---|---|
+| reset_sync | two flops, cleared by RST_N | releases the logic's reset on the second clock edge |
+| enable_sync | two flops | EN sampled into the clock domain |
+| count, ready | 8-bit counter and flag | READY on the 256th edge with EN sampled high, cleared on the edge after EN is sampled low |
+| gate | flop on the falling edge | follows READY, so the AND with CLK_OUT never cuts a pulse |
+| keep | flop | high while EN is sampled high, READY is high or the gate is open |
+
+In every loop bench the logic runs inside pqc_top through ngspice's d_cosim, built by `make cosim` with Verilator. Its testbench, reset test and OpenROAD flow are described under Results.
 
 ## Design values
 
@@ -48,9 +62,12 @@ The leaf cells are xschem schematics in `xschem/`, drawn by signal flow with the
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IBIAS | input | 1 uA bias current into the pin |
-| EN | input | high runs the oscillator, low stops it with CLK_OUT low and VCTRL held at its start point |
+| EN | input | high runs the oscillator; after a fall the logic clears READY, closes the gate in a low phase, then stops the ring with CLK_OUT low and VCTRL held at its start point |
+| RST_N | input | power-on reset, active low; clears the control logic and holds the oscillator stopped whatever EN does |
 | TRIM0 to TRIM4 | input | static trim code, TRIM4 the MSB, code 15 the centre, steps of 1.645% of R_nom |
 | CLK_OUT | output | 16 MHz clock for a 100 fF load |
+| READY | output | high from 256 clock cycles after enable until EN falls |
+| CLK_GATED | output | CLK_OUT while READY is high, low otherwise, with no pulse shorter than the clock's own |
 
 ## Results
 
@@ -111,7 +128,7 @@ The figures below are from `make netlists gds layout` at commit bf071c9, on the 
 
 ## Use
 
-The sign-off command `signoff` is a tool this project needs. It is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. xschem, ngspice and the IHP SG13G2 PDK under `PDK_ROOT` are needed as well.
+The sign-off command `signoff` is a tool this project needs. It is installed on the design machines and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. xschem, ngspice, Icarus Verilog, Verilator, OpenROAD with its flow scripts under `FLOW_HOME`, Magic, Netgen, KLayout and the IHP SG13G2 PDK under `PDK_ROOT` are needed as well.
 
 Run the locked loop at a corner, which prints frequency, lock time and supply current:
 
@@ -133,6 +150,10 @@ Other targets:
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `make gds` | draws the amplifier into build/layout/pqc_ota.gds |
 | `make layout` | draws the amplifier and runs KLayout's and Magic's DRC, the own latch-up and wide-metal check, Netgen LVS and Magic's capacitance extraction, each of which fails the target |
-| `make model` | not built yet, it stops with a message |
+| `make model CORNER=ss` | fits the Python model at a corner from its block runs, prints its parameters and keeps them in build/model/ss.json |
+| `python3 -m pipquietclock.model --corner ss --vdd 1.08` | the model's frequency error and jitter estimate at a fitted corner (`--temp`, `--code` optional) |
+| `make cosim` | builds the control logic for d_cosim into build/cosim/pqc_ctrl.so |
+| `make logic` | the logic's self-checking testbench and Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
 
-`.ci/run` builds the netlists and the amplifier layout, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`.ci/run` builds the netlists, the logic library for d_cosim and the amplifier layout, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
