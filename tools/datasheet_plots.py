@@ -327,8 +327,9 @@ def draw_lock_ready(data, run, path):
     lines += ready_axis.plot([time * 1e6 for time in ready_times], ready_values, color="C2", linewidth=1,
                              label="READY")
     ready_axis.set_ylabel("READY (V)")
-    ready_axis.set_ylim(-0.1, CORNER_SUPPLY["tt"] * 1.6)
-    axis.legend(handles=lines, fontsize=7, loc="center right")
+    # READY is scaled into the lower half to keep it clear of the frequency trace
+    ready_axis.set_ylim(-0.1, CORNER_SUPPLY["tt"] * 2.5)
+    axis.legend(handles=lines, fontsize=7, loc="center")
     finish(plt, figure, axis, "Lock and READY at tt, 1.2 V", run, f"Curves from {LOOP}", path)
 
 
