@@ -14,15 +14,13 @@ vtrim2 trim2_drive 0 {vdd}
 vtrim3 trim3_drive 0 {vdd}
 vtrim4 trim4_drive 0 0
 
-* the loop runs' first attempt (FINE_GEAR in pipquietclock/loop.py) with its step limit given, since
+* the loop runs' first attempt (HALF_GEAR in pipquietclock/loop.py) with its step limit given, since
 * signoff reads a stall as a failed run even when a later attempt in the same deck completes
 .options reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear
-.tran 0.25n 10u 0 0.25n
+.tran 0.5n 10u 0 0.5n
 
 .control
 set num_threads=1
-* the XSPICE logic would otherwise cut the transient's truncation tolerance from 7 to 1
-set xtrtol=7
 save v(clk_out) i(vsupply)
 run
 meas tran supply_current avg i(vsupply) from=8u to=10u

@@ -36,14 +36,15 @@ SEARCH_STOP = 9.0e-6
 # step limit and solver options of each attempt. The SG13G2 device models can fail their own
 # convergence test at a point that moves with any change of the deck, so a stalled run is repeated
 # from the start with the next attempt. At tt each attempt locked within 0.005% of a run at reltol
-# 2e-5 (doc/notes/loop-cpu-rate.md). FINE_GEAR ran every corner's phased run through with the final
-# filter, while HALF_GEAR stalled in three of five in CI; the trapezoidal one is the cheapest but has
-# stalled most often
+# 2e-5 (doc/notes/loop-cpu-rate.md). With the control logic cosimulated, ngspice lowers the
+# truncation tolerance from 7 to 1; that is kept, because at 7 every attempt of the phased run at tt
+# stalled on the restorer's edges, while at 1 the step is set by the truncation error and hardly by
+# the step limit (doc/notes/logic-cosim-trtol.md)
 FINE_GEAR = (0.25e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 HALF_GEAR = (0.5e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
 TRAP = (1e-9, "reltol=2e-4 gmin=1e-11 abstol=1e-9 method=trap")
 COARSE_GEAR = (1e-9, "reltol=1e-4 gmin=1e-11 abstol=1e-9 vntol=1e-5 method=gear")
-ATTEMPTS = (FINE_GEAR, HALF_GEAR, TRAP, COARSE_GEAR)
+ATTEMPTS = (HALF_GEAR, FINE_GEAR, TRAP, COARSE_GEAR)
 
 
 class BenchError(RuntimeError):
@@ -110,8 +111,6 @@ def deck(title, temp, supply, code_points, drive_vdd, stop, waveform, attempt=AT
         f".tran {attempt[0]:.3g} {stop:.6g} 0 {attempt[0]:.3g}",
         ".control",
         "set num_threads=1",
-        "* the XSPICE logic would otherwise cut the truncation tolerance from 7 to 1",
-        "set xtrtol=7",
         " ".join(["save v(clk_out)", *(vector for _, vector in probes)]),
         "run",
         f"wrdata {waveform} v(clk_out)",
