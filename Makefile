@@ -158,3 +158,14 @@ logic:
 .PHONY: flow
 flow:
 	$(PYTHON) -m pipquietclock.flow
+
+# datasheet curves and tables from a finished sign-off run (matplotlib needed), e.g.
+# make datasheet RUN="clean-clone CI run of commit abc1234"
+SPEC ?= build/signoff/pipquietclock/spec
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, RUN=\"...\""; exit 2; }
+	$(PYTHON) tools/datasheet_plots.py $(SPEC) "$(RUN)" doc/datasheet
+	$(PYTHON) tools/datasheet_table.py $(SPEC) "$(RUN)" > build/datasheet_characteristics.rst
+	$(PYTHON) tools/datasheet_table.py --model $(SPEC) "$(RUN)" > build/datasheet_model.rst
+	mv build/datasheet_characteristics.rst build/datasheet_model.rst doc/

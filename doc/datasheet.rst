@@ -122,7 +122,7 @@ Each row is judged at five corners of process, supply and temperature. The slow 
      - 1.08 V
      - 105 C
 
-Loop rows are transient runs of the whole circuit in ngspice, with every cell as transistors from its schematic netlist with estimated wire loads and junction areas, the amplifier as extracted from its layout, and the control logic cosimulated. Rows that run at other supplies or temperatures give them beside the figure. Mismatch rows give the sigma of 40 fixed-seed samples. Stretch rows gate nothing. The From column says whether a figure comes from the Python model, the loop, a schematic or the extracted amplifier.
+Every figure below is from the clean-clone CI run of commit 1a47409 (`.ci/run`), which ended in SIGNOFF OPEN for signoff/pipquietclock.toml with vco_range_high as its one open item, and in SIGNOFF PASS for signoff/pqc_ota.toml. Loop rows are transient runs of the whole circuit in ngspice, with every cell as transistors from its schematic netlist with estimated wire loads and junction areas, the amplifier as extracted from its layout, and the control logic cosimulated. Rows that run at other supplies or temperatures give them beside the figure. Mismatch rows give the sigma of 40 fixed-seed samples. Stretch rows gate nothing. The From column says whether a figure comes from the Python model, the loop, a schematic or the extracted amplifier.
 
 .. include:: datasheet_characteristics.rst
 
@@ -133,10 +133,12 @@ The Python model (doc/model.md) predicts the locked frequency from short runs of
 
 .. include:: datasheet_model.rst
 
+The model's jitter estimate from .noise is 0.082 to 0.101% rms over the corners (row jitter_stretch), 0.1011% at ff, above the stretch limit of 0.1% there. Its error after trim with three sigma of mismatch (mirror ratio, offset and R_tap C_S, from 40 samples each) is 1.03 to 1.75% against the 3% limit (doc/mismatch-error.md).
+
 Curves
 ------
 
-The curves are drawn by tools/datasheet_plots.py from the same run.
+The curves are drawn by tools/datasheet_plots.py (`make datasheet`) from the same run. Each names in small print what it comes from.
 
 .. image:: datasheet/freq_temperature.png
 
@@ -153,7 +155,7 @@ The curves are drawn by tools/datasheet_plots.py from the same run.
 Layout
 ------
 
-Only the error amplifier pqc_ota is drawn. Its layout is 187.4 um by 110.0 um (20,617 um2, reported only), clean in KLayout's and Magic's DRC and in the project's own latch-up and wide-metal check, and matched by Netgen LVS. The control logic is placed and routed by the stock OpenROAD flow in a 57.6 um by 56.7 um core (3,266 um2 with 76 cells), which is not joined to the analog cells.
+Only the error amplifier pqc_ota is drawn. In `make layout` of the same CI run its layout measured 187.38 um by 110.03 um (20,617 um2, reported only), with no violation in KLayout's and Magic's DRC or in the project's own latch-up and wide-metal check, a unique Netgen LVS match and 809.4 fF of extracted wiring. The control logic is placed and routed by the stock OpenROAD flow in a core of 3,265.9 um2 with 76 cells (the flow bench of the same run), which is not joined to the analog cells. Its worst setup slack is 1.525 ns at the slow corner and its worst hold slack 0.169 ns at the fast corner, at a 10 ns clock with a 5% derate, and the router left no violation. OpenSTA places no gating check on the AND gate that makes CLK_GATED, so that gate is judged only in the loop benches, by the shortest pulse on CLK_GATED.
 
 .. image:: layout/pqc_ota.png
 
@@ -177,4 +179,4 @@ Schematics
 Limitations
 -----------
 
-The rows that the run above leaves unmet, and the parts not yet built, are listed in signoff/pending with their best figures and reasons.
+The rows that the run above leaves unmet or over the plan's budgets are listed in signoff/pending with their best figures and reasons: the VCO's own top frequency at ss (27.6 MHz against its 30 MHz target, out of reach after three recorded attempts), the jitter estimate, the ripple against the plan's 1% budget, the start excursion at ss_cold (31.7% against the VCO start row's 30%), and the CI run's CPU time (443 CPU-minutes against 120).

@@ -15,7 +15,7 @@ CASES = Path(__file__).parent / "cases" / "datasheet"
 
 def tempco_spec(root, codes=(15, 15, 15)):
     """A spec folder with the trimmed log at tt and the two tempco logs."""
-    logs = {"trimmed/tt": "trimmed_tt.log", "tempco/tt_temp_-40.0": "tempco_-40.log",
+    logs = {"trimmed/tt": "trimmed_tt.log", "tempco/tt_temp_-40": "tempco_-40.log",
             "tempco/tt_temp_105.0": "tempco_105.log"}
     for (folder, case), code in zip(logs.items(), codes):
         (root / folder).mkdir(parents=True)
@@ -103,7 +103,7 @@ def test_missing_tempco_run_stops_the_figure(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(plots, "model_mhz", flat_model)
     out = tmp_path / "out"
     assert plots.main([str(spec), "test", str(out), "--only", "freq_temperature"]) == 1
-    assert "tempco/tt_temp_105.0/command.log" in capsys.readouterr().err
+    assert "tempco/tt_temp_105/command.log" in capsys.readouterr().err
     assert not out.exists()
 
 

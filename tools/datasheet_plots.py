@@ -152,13 +152,19 @@ def frequency_names(prefix="freq_mhz"):
     return [f"{prefix}_{loop.supply_label(vdd)}" for vdd in SUPPLIES]
 
 
+def tempco_log(spec, temp):
+    """The tempco run's log at temp, whose folder signoff names with or without a decimal."""
+    paths = [os.path.join(spec, "tempco", f"tt_temp_{label}", "command.log") for label in (f"{temp:g}", f"{temp:.1f}")]
+    return next((path for path in paths if os.path.exists(path)), paths[0])
+
+
 # data of each figure
 
 def freq_temperature_data(spec):
     parameters = os.path.join(spec, "model", "tt", "parameters.json")
     curves = {vdd: model_mhz(parameters, [(CENTRE_CODE, vdd, temp) for temp in TEMP_SWEEP]) for vdd in SUPPLIES}
     logs = [(CORNERS["tt"], trimmed_log(spec, "tt"))]
-    logs += [(temp, os.path.join(spec, "tempco", f"tt_temp_{temp:.1f}", "command.log")) for temp in TEMPCO_TEMPS]
+    logs += [(temp, tempco_log(spec, temp)) for temp in TEMPCO_TEMPS]
     points = {vdd: [] for vdd in SUPPLIES}
     codes = set()
     for temp, path in sorted(logs):

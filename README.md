@@ -71,32 +71,39 @@ In every loop bench the logic runs inside pqc_top through ngspice's d_cosim, bui
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 86bbfb2 named in [doc/results.md](doc/results.md), which holds every row at every corner. In that run `signoff/pqc_ota.toml` ended in SIGNOFF PASS, and `signoff/pipquietclock.toml` failed on one item alone: the bias fault's sim run was voided by the sim bench's own exit on its drift check instead of failing function_typical. The drift is now the own row sim_settling (commit 33dbcce). With the fault's patch applied to a copy of that commit, `signoff sim signoff/pipquietclock.toml sim --corner tt` gives function_typical 19.281 MHz, which misses the row as the fault entry expects; the signoff fault run itself was not repeated after the change. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process: 15 at tt, 4 at ss and ss_cold, 30 at ff and ff_hot.
+Every figure below is from the clean-clone CI run of commit 1a47409 (`.ci/run` with an empty HOME), named in [doc/results.md](doc/results.md), which holds every row at every corner, and in the datasheet, [doc/datasheet.rst](doc/datasheet.rst). In that run `signoff/pqc_ota.toml` ended in SIGNOFF PASS, and `signoff/pipquietclock.toml` in SIGNOFF OPEN: every item passed except vco_range_high, which is listed in `signoff/pending` as out of reach, and all four planted faults of the configuration were caught. The cells are simulated from their schematic netlists with estimated wire loads and junction areas, except pqc_ota, which is simulated as extracted from its layout, and the control logic is cosimulated from its RTL. The trim code is the one that the trimmed bench finds at 1.2 V and 27 C for each corner's process: 15 at tt, 4 at ss and ss_cold, 30 at ff and ff_hot.
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
 | function_typical | 15.52 to 16.48 MHz | 16.039 MHz (tt, code 15) | met, window drift 0.0103% |
-| supply_current | 200 uA | 56.0 uA (tt) | met |
-| locked_frequency | 3% | 0.76% (ff_hot, code 30) | met at all five corners |
-| supply_shift | 0.3% | 0.114% (ss_cold) | met at all five corners |
-| ripple | 2% | 1.67% (ff) | met at all five corners, over the plan's 1% budget (see `signoff/pending`) |
-| lock_time | 15 us | 4.58 us (ff_hot) | met at all five corners |
-| function (duty) | 40 to 60% | 49.63 to 51.14% | met at all five corners |
-| stability (overshoot) | 20% | 6.10% (ff) | met at all five corners, within the plan's 10% |
+| supply_current | 200 uA | 56.05 uA (tt) | met |
+| locked_frequency | 3% | 0.757% (ff_hot, code 30) | met at all five corners |
+| supply_shift | 0.3% | 0.1145% (ss_cold) | met at all five corners |
+| ripple | 2% | 1.688% (ff) | met at all five corners, over the plan's 1% budget (see `signoff/pending`) |
+| lock_time | 15 us | 4.581 us (ff_hot) | met at all five corners |
+| function (duty) | 40 to 60% | 49.65 to 51.12% | met at all five corners |
+| stability (overshoot) | 20% | 6.13% (ff) | met at all five corners, within the plan's 10% |
 | ota_offset_sigma | 2 mV | 0.956 mV (tt, 40 samples, extracted) | met |
 | ota_gm_flatness | 10% | 3.13% (ff_hot, extracted) | met |
-| temperature_stretch | 2% (stretch) | 0.080% (tt, -40 C) | met |
+| model_agreement | 0.5% | 0.060% (ss) | met at all five corners, within the plan's 0.25% |
+| logic_bench, logic_reset | 0 | 0 failures in 773,895 checks, 0 unknown outputs in 3,613 samples | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 1.525 ns (slow), 0.169 ns (fast) | met |
+| logic_routing | 0 | 0 violations | met |
+| temperature_stretch | 2% (stretch) | 0.081% (tt, -40 C) | met |
+| jitter_stretch | 0.1% (stretch) | 0.1011% (ff), an estimate from .noise | missed at ff, over the plan's 0.05% everywhere (see `signoff/pending`) |
+| model_code15 (own) | 15.52 to 16.48 MHz | 16.040 MHz (tt) | met, failed by the bias fault |
+| ready_after_lock (own) | 0 us | 11.46 us (ff_hot) | met at all five corners |
+| gated_clock_pulse (own) | 25 ns | 29.25 ns (ff) | met at all five corners |
+| gate_before_stop (own) | 0 ns | 36.4 ns (ff) | met at all five corners |
 | mirror_ratio_sigma (own) | 0.2% | 0.137% (ss_cold, 40 samples) | met |
-| ota_gm_temperature (own) | 7.98 to 9.75 uS | 8.59 to 9.16 uS (tt, -40 to 105 C) | met |
-| filter_zero_ratio (own) | 0.9 to 1.1 | 0.977 to 1.020 | met at all five corners |
+| rc_sigma (own) | 0.2% | 0.176% (ss_cold, 40 samples) | met |
 | vco_range_high (own) | 30 MHz | 27.6 MHz (ss) | missed, three attempts recorded |
-| model_agreement, jitter_stretch, logic rows | | | not built yet |
 
-The crossover and phase margin of the loop at every corner are in [doc/loop-stability.md](doc/loop-stability.md), and the error after trim with mismatch, a calculation from the mirror and offset samples added to each corner's loop error, in [doc/mismatch-error.md](doc/mismatch-error.md). Both are written by tools in `tools/` from a CI run's spec folder.
+The crossover and phase margin of the loop at every corner are in [doc/loop-stability.md](doc/loop-stability.md), and the error after trim with mismatch, the model's sum of each corner's loop error and three sigma of the mirror, offset and R_tap C_S samples, in [doc/mismatch-error.md](doc/mismatch-error.md) (1.03 to 1.75% against 3%). Both are written by tools in `tools/` from a CI run's spec folder. The model and its jitter estimate are described in [doc/model.md](doc/model.md).
 
-![Lock from enable](doc/lock_tt.png)
+![Lock and READY at tt](doc/datasheet/lock_ready.png)
 
-The plot is made by `pipquietclock/plot.py` from the clock that the sim bench wrote in the clean-clone CI run of commit 86bbfb2 (`make sim CORNER=tt TEMP=27 VDD=1.2`, amplifier extracted). The ring starts at about 16.9 MHz, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final 16.039 MHz from 4.26 us after enable.
+The plot is made by `tools/datasheet_plots.py` from the trimmed bench's run at tt in the same CI run. The ring starts at about 16.9 MHz after RST_N's release, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final frequency from 4.26 us on. READY rises at 16.16 us, 11.9 us after lock. The steps after 14 us are the ripple burst.
 
 ## Amplifier layout
 
@@ -119,12 +126,13 @@ The figures below are from `make netlists gds layout` at commit bf071c9, on the 
 
 ## Known limitations
 
-- The loop transient costs about 29 to 31 s of CPU for each simulated microsecond at tt, and the trimmed bench simulates 74.5 us a corner, because its phases follow the slowest settling profile, at ss (doc/notes/loop-settling-profile.md). The whole CI run is therefore over its 120 CPU-minute budget (`signoff/pending`, ci_time, with the closing CI run's figures in doc/results.md).
+- The loop transient costs about 30 s of CPU for each simulated microsecond at tt before the logic, and 30 to 50% more with the logic cosimulated, because ngspice then lowers the truncation tolerance to 1 and the loop decks keep it (doc/notes/logic-cosim-trtol.md). The trimmed bench simulates 75.1 us of the loop a corner with its search, because its phases follow the slowest settling profile, at ss (doc/notes/loop-settling-profile.md). The whole CI run is therefore over its 120 CPU-minute budget (`signoff/pending`, ci_time).
 - The ripple row is met at every corner but stands above the plan's 1% budget. The run-enable rides on VDD and reaches the VCO's enable cascode, and the switched-capacitor zero leaves a small alternation of periods at half the clock rate (doc/notes/loop-ripple-enable-coupling.md, doc/notes/loop-filter-sizing.md).
-- ngspice's transient can still stall ("timestep too small") at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other settings and say so in their logs. The detector and filter benches carry 0.1 fF from every node to ground (`cshunt`), which ran all their corners through.
+- ngspice's transient can still stall ("timestep too small") on an edge of the VCO's restorer, at a point that moves with any change of the deck. The loop benches repeat a stalled run from the start with other settings and say so in their logs. The detector and filter benches carry 0.1 fF from every node to ground (`cshunt`), which ran all their corners through.
 - The VCO's top frequency at ss is below its own 30 MHz target, and three recorded attempts found no branch that raises it without moving the VCO gain at the lock point (doc/notes/vco-range-high.md).
-- The control logic (RST_N, READY, CLK_GATED) and the Python model are not built yet.
-- Only pqc_ota is drawn. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
+- The jitter figure is an estimate from .noise of the blocks through the model (doc/model.md), not a transient measurement, because ngspice's devices are silent in a transient.
+- Only pqc_ota is drawn, and the control logic is placed and routed on its own. Magic's extraction holds no capacitance from an n-well to the substrate, so the 2,329 um2 well of the input array adds nothing to cs in the extracted amplifier.
+- OpenSTA places no clock-gating check on the AND gate that makes CLK_GATED, so the flow's slack figures do not cover that gate. The gate changes only while the clock is low by construction, and the loop benches measure CLK_GATED's shortest pulse.
 
 ## Use
 

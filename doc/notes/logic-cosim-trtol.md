@@ -15,7 +15,7 @@ Each stall lay on an edge of the VCO's restorer (its comparator output x falling
 | logic, dac edges of 1 ns | 1 of 4 | 17,000 to 18,900 |
 | logic, trtol 1 | 0 of 4 | 29,000 to 30,100 |
 
-The logic hardly adds time points, so it changes where the steps fall rather than how many there are. Wire loads on the restorer's internal nodes (2 fF on y, 1 fF on its tail and mirror node, 0.5 fF on the NAND's stack) only moved the stalls (1.1746 us at 0.5 ns, 4.448 us at 1 ns) and were not kept. At trtol 1 the truncation error sets the step and the step limit hardly does, so the loop decks keep ngspice's own trtol of 1 with the logic, and the first attempt runs at 0.5 ns.
+The logic hardly adds time points, so it changes where the steps fall rather than how many there are. Wire loads on the restorer's internal nodes (2 fF on y, 1 fF on its tail and mirror node, 0.5 fF on the NAND's stack) only moved the stalls (1.1746 us at 0.5 ns, 4.448 us at 1 ns) and were not kept. At trtol 1 the truncation error sets the step and the step limit hardly does, so the loop decks keep ngspice's own trtol of 1 with the logic, and the first attempt runs at 0.5 ns. In the clean-clone CI run of commit 1a47409 no loop run stalled (five phased runs, five searches, two tempco runs and the sim deck), and the loop benches took 30 to 50% more CPU than in the CI run of 86bbfb2 (sim 7.8 against 6.0 minutes, trimmed 317 against 217, tempco 76 against 51) (doc/notes/loop-cpu-rate.md).
 
 ## Library path
 

@@ -123,3 +123,25 @@ The clean-clone CI run of commit 86bbfb2 took 298 CPU-minutes and 55.1 minutes o
 | mirror_mc, ota_bias, rtrim_codes, rtrim_tc | 1.8 | |
 
 An earlier CI run of the same cells with HALF_GEAR as the first attempt stalled in the phased runs at ss (20.6 us), ss_cold (27.6 us) and tt (31.6 us) and was stopped. With FINE_GEAR first, the five phased runs of the same filter and the sim run went through in a run at commit 9f4d4f1 and again in the run above.
+
+## With the control logic
+
+With pqc_ctrl cosimulated, ngspice lowers the truncation tolerance from 7 to 1, and the loop decks keep it there (doc/notes/logic-cosim-trtol.md). The sim deck at tt then took 471 CPU seconds at a 0.5 ns step limit with 75,042 time points and gave 16.03907 MHz, against 350 s and 16.03897 MHz at a tolerance of 7 and a 0.25 ns limit (both `make sim CORNER=tt TEMP=27 VDD=1.2`, each with two or three other simulations on the machine). The logic costs 35% more CPU in this deck. The CI run below shows the cost bench by bench.
+
+## The CI run of commit 1a47409
+
+The clean-clone CI run of commit 1a47409, the first with the control logic and the model, took 443 CPU-minutes (26,502 s user and 91 s system) and 79.2 minutes on 8 cores. No loop run stalled. Timed from each run folder's first to its last file:
+
+| Bench | Minutes | Note |
+|---|---|---|
+| trimmed | 317.3 | ff 70.3, ss_cold 64.7, tt 63.6, ff_hot 59.4, ss 59.2; 75.1 simulated us a corner with the search, and the model's block runs |
+| tempco | 76.1 | -40 C 40.5, 105 C 35.6 |
+| model | 10.9 | 1.6 to 2.6 a corner |
+| scdet | 10.9 | |
+| sim | 7.8 | |
+| vco | 3.4 | |
+| filter, ota_dc, rc_mc, mirror_mc, ota_bias, rtrim_codes, rtrim_tc | 5.5 | |
+| flow | 0.9 | |
+| logic | 0.05 | |
+
+The four planted faults of this configuration took 8.2 minutes, most of it the bias fault's sim run.
