@@ -41,7 +41,9 @@ def limit_text(spec):
 
 
 def source(spec, netlists):
-    bench = spec["figure"].split(".")[0]
+    bench, figure = spec["figure"].split(".")
+    if figure.startswith("model_"):
+        return "model against the loop"
     if bench in MODEL_BENCHES:
         return "model"
     if bench == "flow":
