@@ -99,6 +99,16 @@ def temperature_sweep():
     return f"temp {TEMPS[0]:g} {TEMPS[-1]:g} {(TEMPS[-1] - TEMPS[0]) / (len(TEMPS) - 1):g}"
 
 
+def transient_per_value(alter, values, tran, stem, vectors):
+    """One transient for each value of a source, each written to STEM_INDEX.txt, reset between them."""
+    steps = []
+    for index, value in enumerate(values):
+        if index:
+            steps.append("reset")
+        steps += [f"{alter} = {value:g}", tran, f"wrdata {stem}_{index}.txt {vectors}"]
+    return steps
+
+
 def code_levels(code, vdd):
     return [f"alter vt{bit} dc = {vdd if (code >> bit) & 1 else 0.0:g}" for bit in range(5)]
 
@@ -230,12 +240,8 @@ def vco(folder, vdd, temp):
         "cload out 0 100f",
         ".options gmin=1e-11 abstol=1e-10",
     ]
-    steps = []
-    for index, level in enumerate(VCO_POINTS):
-        steps += [f"alter vctrl dc = {level:g}", f"tran 0.1n {VCO_STOP:g} 0 0.25n",
-                  f"wrdata vco_{condition}_{index}.txt v(ck) v(x1.vr) i(vsup)"]
-        if index + 1 < len(VCO_POINTS):
-            steps.append("reset")
+    steps = transient_per_value("alter vctrl dc", VCO_POINTS, f"tran 0.1n {VCO_STOP:g} 0 0.25n",
+                                f"vco_{condition}", "v(ck) v(x1.vr) i(vsup)")
     simulate(folder, f"block_vco_{condition}", lines + control(steps))
     points = []
     for index, level in enumerate(VCO_POINTS):
@@ -283,13 +289,9 @@ def detector(folder, vdd, temp):
         "rhold vholds vctrl 290meg",
         DETECTOR_OPTIONS,
     ]
-    steps = []
-    for index, current in enumerate(DETECTOR_CURRENTS):
-        steps += [f"alter isc dc = {current:g}",
-                  f"tran 0.1n {DETECTOR_STOP:g} 0 {DETECTOR_STEP:g}",
-                  f"wrdata det_{condition}_{index}.txt v(vc) v(ph1)"]
-        if index + 1 < len(DETECTOR_CURRENTS):
-            steps.append("reset")
+    steps = transient_per_value("alter isc dc", DETECTOR_CURRENTS,
+                                f"tran 0.1n {DETECTOR_STOP:g} 0 {DETECTOR_STEP:g}", f"det_{condition}",
+                                "v(vc) v(ph1)")
     simulate(folder, f"block_detector_{condition}", lines + control(steps))
     settled = []
     for index, current in enumerate(DETECTOR_CURRENTS):

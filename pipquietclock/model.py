@@ -134,9 +134,13 @@ class Model:
         _, key = min(nearest(self.p["vco"], vdd, temp), key=lambda item: abs(item[0] - vdd))
         return self.p["vco"][key]
 
-    def control_voltage(self, vdd, temp, frequency):
+    def ring_gain(self, vdd, temp):
         (v0, f0, _, _), (v1, f1, _, _) = self.ring(vdd, temp)[:2]
-        return v0 + (frequency - f0) * (v1 - v0) / (f1 - f0)
+        return (f1 - f0) / (v1 - v0)
+
+    def control_voltage(self, vdd, temp, frequency):
+        v0, f0 = self.ring(vdd, temp)[0][:2]
+        return v0 + (frequency - f0) / self.ring_gain(vdd, temp)
 
     def frequency(self, code, vdd, temp):
         """Locked frequency and the terms of its equation."""
@@ -164,12 +168,9 @@ class Model:
         return min(range(LOWEST_CODE, HIGHEST_CODE + 1),
                    key=lambda code: abs(self.frequency(code, TRIM_VDD, TRIM_TEMP)[0] - TARGET_HZ))
 
-    def crossover_hz(self, vdd, temp, frequency):
+    def crossover_hz(self, vdd, temp, frequency, v_r):
         """Loop crossover from Gm, the ring's gain, the detector's slope and the filter capacitance."""
-        (v0, f0, _, _), (v1, f1, _, _) = self.ring(vdd, temp)[:2]
-        gain = (f1 - f0) / (v1 - v0)
-        _, terms = self.frequency(self.trim_code(), vdd, temp)
-        return (self.transconductance(vdd, temp) * gain * terms["v_r_v"]
+        return (self.transconductance(vdd, temp) * self.ring_gain(vdd, temp) * v_r
                 / (frequency * self.p["filter_cap"]) / (2 * math.pi))
 
     def jitter_pct(self, vdd, temp):
@@ -179,9 +180,9 @@ class Model:
         spectra = self.p["noise"]
         code = self.trim_code()
         frequency, terms = self.frequency(code, vdd, temp)
-        (v0, f0, current0, rail0), (v1, f1, current1, rail1) = self.ring(vdd, temp)[:2]
-        gain = (f1 - f0) / (v1 - v0)
-        crossover = self.crossover_hz(vdd, temp, frequency)
+        (_, f0, current0, rail0), (_, f1, current1, rail1) = self.ring(vdd, temp)[:2]
+        gain = self.ring_gain(vdd, temp)
+        crossover = self.crossover_hz(vdd, temp, frequency, terms["v_r_v"])
         period = 1 / frequency
         total = 0.0
         grid = spectra["frequency"]

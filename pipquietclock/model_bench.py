@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import blocks, loop
-from .model import CORNER_SUPPLY, Model, ModelError, TRIM_TEMP, TRIM_VDD, tag
+from .model import Model, ModelError, TRIM_TEMP, TRIM_VDD, tag
 from .trim import CENTRE_CODE, TARGET_HZ
 
 SUPPLIES = loop.SUPPLY_ENDS
@@ -51,9 +51,9 @@ def nest(table):
     return nested
 
 
-def print_terms(terms, suffix=""):
+def print_terms(terms):
     for name, value in terms.items():
-        print(f"{name}{suffix} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -74,7 +74,7 @@ def main():
     errors = []
     for vdd in SUPPLIES:
         at_supply, _ = model.frequency(code, vdd, temp)
-        print(f"model_freq_mhz_{int(round(vdd * 100))} = {at_supply / 1e6:.5f}")
+        print(f"model_freq_mhz_{loop.supply_label(vdd)} = {at_supply / 1e6:.5f}")
         errors.append(abs(100 * (at_supply / TARGET_HZ - 1)))
     print(f"model_freq_error_pct = {max(errors):.4f}")
 
@@ -89,7 +89,7 @@ def main():
     expected = 4 * 1.380649e-23 * (temp + 273.15) * r_tap
     print(f"poly_noise_ratio = {measured / expected:.4f}")
     print(f"filter_cap_pf = {parameters['filter_cap'] * 1e12:.4g}")
-    print(f"crossover_khz = {model.crossover_hz(corner_vdd, temp, frequency) / 1e3:.1f}")
+    print(f"crossover_khz = {model.crossover_hz(corner_vdd, temp, frequency, terms['v_r_v']) / 1e3:.1f}")
     print("jitter: an estimate from .noise of the blocks through the model, not a transient measurement")
     print(f"jitter_pct = {model.jitter_pct(corner_vdd, temp):.4f}")
     return 0
