@@ -1,7 +1,7 @@
 pipquietclock datasheet
 =======================
 
-pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C while the supply carries the CPU's switching noise. The frequency is locked to the product of a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps. A small control block in the oscillator's own clock domain sequences enable and reset, and gives a READY flag and a glitch-free gated clock.
+pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C under the supply conditions given in Operating conditions, which include the CPU's switching noise. The frequency is locked to the product of a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps. A small control block in the oscillator's own clock domain sequences enable and reset, and gives a READY flag and a glitch-free gated clock.
 
 Block diagram
 -------------
@@ -78,10 +78,12 @@ Operating conditions
    * - Trim
      - one code per process corner, chosen at 1.2 V and 27 C and held over supply and temperature
 
+The 3% holds with VDD static anywhere in its range or carrying the ripple above. A ramp of VDD across the range within a microsecond or two pulls the clock more than 3% from 16 MHz until the loop follows, and the 3% does not hold while that lasts.
+
 Operation
 ---------
 
-RST_N holds the oscillator stopped from power-up. While it is stopped every mirror is off, VCTRL and the filter's storage node are held at the start point (vpre), the detector node is tied to the tap, CLK_OUT is low and the supply current is leakage. When RST_N is released with EN high, or EN rises with RST_N high, run-enable rises at once, because no clock runs yet that could synchronize it. The ring starts from the replica point within 30% of 16 MHz, and the loop locks within the lock row's limit.
+RST_N holds the oscillator stopped from power-up. While it is stopped every mirror is off, VCTRL and the filter's storage node are held at the start point (vpre), the detector node is tied to the tap, CLK_OUT is low and the supply current is leakage. When RST_N is released with EN high, or EN rises with RST_N high, run-enable rises at once, because no clock runs yet that could synchronize it. The ring starts from the replica point, and the loop locks within the lock row's limit. The first periods after enable or re-enable can lie more than 30% from 16 MHz, and after a re-enable the first one is shorter than the locked period. Logic that must not see these periods runs on CLK_GATED, which passes none of them.
 
 The control logic runs on CLK_OUT. It releases its reset and samples EN through two-flop synchronizers, and asserts READY on the 256th clock edge with EN sampled high, about 16 us after enable and well after lock. CLK_GATED is CLK_OUT through a gate that changes only while CLK_OUT is low, and it opens with READY.
 

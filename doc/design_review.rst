@@ -25,7 +25,7 @@ The plan of pipquietclock was reviewed before any circuit existed, by hand calcu
    * - DR3
      - serious
      - Lock at ss_cold with VCTRL starting at ground. The amplifier slews at I0/C_I for about 4.5 us and the frequency overshoots 28%, which leaves little of the 15 us lock limit.
-     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring starts within 30% of 16 MHz. Because the tap is at 0 V while the mirrors are off, it would rise far faster than vc after enable, so a capacitor C_R equal to C_H on the tap gives both inputs the same time constant.
+     - While EN is low, VCTRL is held at vpre, the gate of the bias input diode that replicates the VCO's voltage-to-current device, and vc is held at the tap voltage. The ring's own frequency with VCTRL held at vpre is within 30% of 16 MHz. Because the tap is at 0 V while the mirrors are off, it would rise far faster than vc after enable, so a capacitor C_R equal to C_H on the tap gives both inputs the same time constant.
      - Row ``lock_time`` (``trimmed.lock_us``) at every corner, row ``vco_start`` at every corner.
    * - DR4
      - serious

@@ -1,6 +1,6 @@
 # pipquietclock
 
-pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C while the supply carries the CPU's switching noise. The frequency is locked to a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps.
+pipquietclock is a 16 MHz frequency-locked RC oscillator hard block for a microcontroller on IHP SG13G2. It runs from 1.2 V and holds its frequency within 3% after trim over 1.08 to 1.32 V and -40 to 105 C, with the supply static anywhere in that range or carrying the CPU's switching noise up to a 30 mV peak-to-peak square ripple at 1 MHz. A supply that ramps across its range within a microsecond or two pulls the clock more than 3% from 16 MHz until the loop follows, and the 3% does not hold while that lasts. The frequency is locked to a trimmed rppd resistor and a cmim capacitor. A switched-capacitor detector turns the clock into a voltage, and an error integrator compares it with the drop across the resistor and steers a current-fed ring oscillator. The integrator's input is a weak-inversion PMOS pair linearized after Krummenacher, in its own n-well tied to the common source, so the loop stays linear for the detector's ripple, trim steps and supply steps.
 
 ## Block diagram
 
@@ -103,7 +103,7 @@ The crossover and phase margin of the loop at every corner are in [doc/loop-stab
 
 ![Lock and READY at tt](doc/datasheet/lock_ready.png)
 
-The plot is made by `tools/datasheet_plots.py` from the trimmed bench's run at tt in the same CI run. The ring starts at about 16.9 MHz after RST_N's release, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final frequency from 4.26 us on. READY rises at 16.16 us, 11.9 us after lock. The steps after 14 us are the ripple burst.
+The plot is made by `tools/datasheet_plots.py` from the trimmed bench's run at tt in the same CI run. The two-period mean starts at about 16.9 MHz after RST_N's release, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final frequency from 4.26 us on. READY rises at 16.16 us, 11.9 us after lock. The steps after 14 us are the ripple burst.
 
 ## Amplifier layout
 
