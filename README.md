@@ -103,7 +103,7 @@ The crossover and phase margin of the loop at every corner are in [doc/loop-stab
 
 ![Lock and READY at tt](doc/datasheet/lock_ready.png)
 
-The plot is made by `tools/datasheet_plots.py` from the trimmed bench's run at tt in the same CI run. The two-period mean starts at about 16.9 MHz after RST_N's release, dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final frequency from 4.26 us on. READY rises at 16.16 us, 11.9 us after lock. The steps after 14 us are the ripple burst.
+The plot is made by `tools/datasheet_plots.py` from the trimmed bench's run at tt in the same CI run. The first two-period mean after RST_N's release is below 13 MHz and the next is about 16.9 MHz. The mean then dips to 14.6 MHz at 2.3 us while the amplifier's bias and the mirrors come up, and is within 1% of its final frequency from 4.26 us on. READY rises at 16.16 us, 11.9 us after lock. The steps after 14 us are the ripple burst.
 
 ## Amplifier layout
 
